@@ -1,0 +1,223 @@
+# ============================================================================
+# edges.py : switch current edges, skew, lock and C_OP charge
+# ============================================================================
+"""Edge and charge measurements on converter waveforms.
+
+Times are in seconds and currents in amperes.  A lead is t_S1 - t_S4 at the
+50 % point of each switch's current step, so a positive lead means that S4
+switched first.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Single edges
+# ----------------------------------------------------------------------------
+
+def level(time, value, start, stop):
+    """Median of value over [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        samples = np.interp(np.linspace(start, stop, 5), time, value)
+        return float(np.median(samples))
+    return float(np.median(value[inside]))
+
+
+def crossing(time, value, threshold, start, stop, rising):
+    """First time in [start, stop] at which value crosses threshold."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if inside.size < 2:
+        raise MeasureError(f"no samples between {start:.4e} and {stop:.4e} s")
+    segment = value[inside] - threshold
+    if rising:
+        hits = np.nonzero((segment[:-1] < 0) & (segment[1:] >= 0))[0]
+    else:
+        hits = np.nonzero((segment[:-1] > 0) & (segment[1:] <= 0))[0]
+    if hits.size == 0:
+        return None
+    first = inside[hits[0]]
+    t0, t1 = time[first], time[first + 1]
+    v0, v1 = value[first] - threshold, value[first + 1] - threshold
+    return float(t0 + (t1 - t0) * v0 / (v0 - v1))
+
+
+@dataclass
+class Step:
+    time: float             # 50 % point, or None where there is no step
+    before: float
+    after: float
+
+    @property
+    def height(self):
+        return self.after - self.before
+
+
+def current_step(time, current, start, stop, settle, min_height):
+    """The 50 % point of the current step between start and stop.
+
+    The levels are the medians over the first and the last `settle` seconds
+    of the window.  A step smaller than min_height has no time.
+    """
+    before = level(time, current, start, start + settle)
+    after = level(time, current, stop - settle, stop)
+    if abs(after - before) < min_height:
+        return Step(None, before, after)
+    middle = 0.5 * (before + after)
+    when = crossing(time, current, middle, start, stop, rising=after > before)
+    if when is None:
+        raise MeasureError(f"step of {after - before:.3g} A has no 50 % crossing")
+    return Step(when, before, after)
+
+
+# ----------------------------------------------------------------------------
+# Cycles
+# ----------------------------------------------------------------------------
+
+def ref_edges(time, ref, threshold):
+    """Rising and falling times of the REF command."""
+    rises, falls = [], []
+    above = ref >= threshold
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = ref[index] - threshold, ref[index + 1] - threshold
+        when = float(t0 + (t1 - t0) * v0 / (v0 - v1))
+        (rises if above[index + 1] else falls).append(when)
+    return np.array(rises), np.array(falls)
+
+
+@dataclass
+class EdgeWindows:
+    before: float = 10e-9       # window start ahead of the REF edge
+    after: float = 55e-9        # window end after the REF edge
+    settle: float = 8e-9        # level averaging at each end
+    min_height: float = 0.02    # smallest current step that counts
+
+
+def cycle_leads(time, i_s1, i_s4, rises, falls, windows=EdgeWindows()):
+    """Per-cycle leads (t_S1 - t_S4) at turn-on and turn-off.
+
+    Returns two arrays with one entry per REF rise, NaN where either switch
+    has no current step in that cycle.
+    """
+    lead_on, lead_off = [], []
+    for rise in rises:
+        fall = falls[falls > rise]
+        lead_on.append(_lead(time, i_s1, i_s4, rise, windows))
+        lead_off.append(_lead(time, i_s1, i_s4, fall[0], windows) if fall.size else np.nan)
+    return np.array(lead_on), np.array(lead_off)
+
+
+def _lead(time, i_s1, i_s4, edge, windows):
+    start, stop = edge - windows.before, edge + windows.after
+    if stop > time[-1]:
+        return np.nan
+    s1 = current_step(time, i_s1, start, stop, windows.settle, windows.min_height)
+    s4 = current_step(time, i_s4, start, stop, windows.settle, windows.min_height)
+    if s1.time is None or s4.time is None:
+        return np.nan
+    return s1.time - s4.time
+
+
+def integral(time, value):
+    """Trapezoidal integral over the samples."""
+    return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)))
+
+
+def average(time, value):
+    """Time average over the samples."""
+    if time.size < 2 or time[-1] <= time[0]:
+        raise MeasureError("no time span to average over")
+    return integral(time, value) / (time[-1] - time[0])
+
+
+def cycle_charge(time, current, bounds):
+    """Charge of current over each interval [bounds[k], bounds[k+1]]."""
+    charge = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = (time > start) & (time < stop)
+        t = np.concatenate(([start], time[inside], [stop]))
+        charge.append(integral(t, np.interp(t, time, current)))
+    return np.array(charge)
+
+
+def worst(values):
+    """The entry of largest magnitude, NaN entries ignored."""
+    values = np.asarray(values, dtype=float)
+    values = values[np.isfinite(values)]
+    if values.size == 0:
+        raise MeasureError("no value to pick the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+# ----------------------------------------------------------------------------
+# Lock
+# ----------------------------------------------------------------------------
+
+@dataclass
+class LockRule:
+    reversals: int = 3          # the third reversal is the lock cycle
+    quiet_step: float = 0.05e-9     # a smaller change is no decision
+    approach: float = 0.5       # share of the start lead to close before reversals count
+    hold_cycles: int = 10
+    hold_step: float = 0.5e-9       # largest step while held
+    hold_band: float = 1.0e-9       # largest excursion from the lock lead
+    idle_cycles: int = 8        # an edge with no step this long counts as held
+
+
+@dataclass
+class EdgeLock:
+    locked: bool
+    cycle: int = None           # cycle of lock, counted from 1 after release
+    held: bool = False          # no current step at all: counts as held
+    reversal_cycles: list = field(default_factory=list)
+
+
+def find_lock(leads, start_lead, rule=LockRule()):
+    """Lock of one edge from its leads in the cycles after release.
+
+    leads[k] is the lead in cycle k + 1, start_lead the lead before release.
+    The loop's decision in a cycle shows as the sign of the change of lead
+    into the next cycle (S4 early steps its delay up, so the lead falls).
+    Reversals count once the lead has closed `approach` of the start lead,
+    so a loop that never moved cannot lock on cycle-to-cycle disturbance.
+    Lock is the cycle of the third reversal; it holds if over the next
+    hold_cycles cycles each change stays within hold_step and the lead
+    within hold_band of its value at lock.
+    """
+    leads = np.asarray(leads, dtype=float)
+    if leads.size >= rule.idle_cycles and not np.any(np.isfinite(leads[:rule.idle_cycles])):
+        return EdgeLock(locked=True, cycle=rule.idle_cycles, held=True)
+
+    closed = np.nonzero(np.abs(leads - start_lead) >= rule.approach * abs(start_lead))[0]
+    if closed.size == 0:
+        return EdgeLock(locked=False)
+
+    last_sign = 0
+    reversals = []
+    for k in range(closed[0], leads.size - 1):
+        change = leads[k + 1] - leads[k]
+        if not np.isfinite(change) or abs(change) < rule.quiet_step:
+            continue
+        sign = 1 if change > 0 else -1
+        if last_sign and sign != last_sign:
+            reversals.append(k + 1)
+        last_sign = sign
+        if len(reversals) == rule.reversals:
+            break
+    if len(reversals) < rule.reversals:
+        return EdgeLock(locked=False, reversal_cycles=reversals)
+
+    cycle = reversals[-1]
+    span = leads[cycle - 1:cycle + rule.hold_cycles]
+    if span.size < rule.hold_cycles + 1 or not np.all(np.isfinite(span)):
+        return EdgeLock(locked=False, cycle=cycle, reversal_cycles=reversals)
+    steady = (np.max(np.abs(np.diff(span))) <= rule.hold_step
+              and np.max(np.abs(span - span[0])) <= rule.hold_band)
+    return EdgeLock(locked=bool(steady), cycle=cycle, reversal_cycles=reversals)
