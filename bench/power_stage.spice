@@ -9,7 +9,10 @@
 * The current meters are 0 V sources: VMS1 and VMS4 in each switch's source,
 * VMCOP in series with C_OP, VMCFLY in series with C_FLY. The parameters
 * preset the inductor current and the capacitor voltages for a run that
-* starts from the settled state with uic.
+* starts from the settled state with uic. Each 1 nH package inductance has
+* 5 ohm of parallel loss: without it the pins ring with the switches'
+* capacitance at about 350 MHz with a Q near 200, which only sets the
+* simulator's time step.
 
 .subckt power_stage VBAT GND PGND VIN S1S X1 X2 X3 VP VN G1 G2 G3 G4
 + il0=0.3 vcf0=3.5 vo0=10 vop0=5.3 vbat0=3.7
@@ -18,6 +21,7 @@
 CBAT     VBAT  BATE  10u   ic={vbat0}       $ board input capacitor
 RBAT     BATE  GND   5m                     $ its ESR
 LPKGV    VBAT  PKV   1n                     $ VIN bond wire and pin
+RDPKGV   VBAT  PKV   5                      $ its loss at the ringing frequency
 RPKGV    PKV   VIN   10m
 
 * S1: input switch, 0.5 ohm at 3.7 V of gate drive (1000 um gives 6.2 ohm)
@@ -59,6 +63,7 @@ RCOP     COPE  GND   5m
 
 * PGND package to board ground
 LPKGG    PGND  PKG   1n
+RDPKGG   PGND  PKG   5
 RPKGG    PKG   GND   10m
 
 .model d1_schottky d (is=5e-7 n=1.0 rs=0.08 cjo=60p vj=0.4 m=0.5 bv=30 ibv=1e-4

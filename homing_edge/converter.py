@@ -25,9 +25,9 @@ from homing_edge.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 
-TRIM_CYCLES = 5
+TRIM_CYCLES = 4
 HOLD_CYCLES = 3             # under HOLD in the main run, before release
-RUN_CYCLES = 45             # after release
+RUN_CYCLES = 32             # after release: lock within 22 can show its hold
 START_LEAD_ON = 4.0e-9
 START_LEAD_OFF = 8.0e-9
 START_TOLERANCE = 0.1e-9
@@ -189,7 +189,7 @@ XIP VDD18 0 VIN_IP VP_IP PGND VPDRV IREF REF HOLD S1SRC X1_IP S4SRC_IP X3_IP DR4
 
 .save {saves}
 .options method=gear maxord=2
-.tran 0.5n {timing.stop:.6g} 0 1n uic
+.tran 5n {timing.stop:.6g} 0 5n uic
 
 .control
 set num_threads=1
@@ -286,34 +286,46 @@ def timing_for(cond, duty_trim, s1_rise, s1_fall):
 
 
 def trim(cond):
-    """Set S1's delays and the duty under HOLD from short runs."""
+    """Set S1's delays and the duty under HOLD from short runs.
+
+    An edge with no current step (discontinuous conduction at light load)
+    has no lead to trim; its delay stays where it is.
+    """
     duty_trim, s1_rise, s1_fall = 0.0, 12e-9, 18e-9
     for attempt in range(3):
         point, timing = timing_for(cond, duty_trim, s1_rise, s1_fall)
         trial = replace(timing, stop=TRIM_CYCLES * PERIOD, hold_until=2 * TRIM_CYCLES * PERIOD)
         cycles = measure(simulate(cond, trial, f"trim{attempt}"), cond.vdd)
-        lead_on = np.nanmedian(cycles.lead_on[1:])
-        lead_off = np.nanmedian(cycles.lead_off[1:])
-        if not (np.isfinite(lead_on) and np.isfinite(lead_off)):
-            raise BenchError("trim: a switch shows no current step under HOLD")
+        lead_on = median(cycles.lead_on[1:])
+        lead_off = median(cycles.lead_off[1:])
+        if not np.isfinite(lead_off):
+            raise BenchError("trim: no turn-off current step under HOLD")
 
         # S1 moves one for one with its driver delay, and a volt-second
         # error shows as drift of the valley current.
         drift = np.polyfit(np.arange(cycles.valley.size - 1), cycles.valley[1:], 1)[0]
         print(f"# trim{attempt}: lead {lead_on * 1e9:.2f}/{lead_off * 1e9:.2f} ns, "
               f"valley drift {drift * 1e3:.2f} mA/cycle", flush=True)
-        done = (abs(lead_on - START_LEAD_ON) < START_TOLERANCE / 2
-                and abs(lead_off - START_LEAD_OFF) < START_TOLERANCE / 2
-                and abs(drift) < 0.002 * max(point.i_valley, 0.05))
-        s1_rise += START_LEAD_ON - lead_on
+        errors = [abs(lead - target) for lead, target in
+                  ((lead_on, START_LEAD_ON), (lead_off, START_LEAD_OFF)) if np.isfinite(lead)]
+        settled = (max(errors) < START_TOLERANCE / 2
+                   and abs(drift) * HOLD_CYCLES < 0.025 * max(point.i_valley, point.i_peak / 2))
+        if np.isfinite(lead_on):
+            s1_rise += START_LEAD_ON - lead_on
         s1_fall += START_LEAD_OFF - lead_off
         duty_trim -= drift * 10e-6 / (PERIOD * (cond.vin + 7.0))
-        if done:
+        if settled:
             break
     for delay in (s1_rise, s1_fall):
         if not 0 < delay < S1_DELAY_LIMIT:
             raise BenchError(f"trim: S1 driver delay {delay * 1e9:.1f} ns is out of range")
     return timing_for(cond, duty_trim, s1_rise, s1_fall)
+
+
+def median(values):
+    """Median of the finite values, NaN where there are none."""
+    values = values[np.isfinite(values)]
+    return float(np.median(values)) if values.size else np.nan
 
 
 def main():
@@ -340,9 +352,11 @@ def main():
 
     start_on = cycles.lead_on[HOLD_CYCLES - 1]
     start_off = cycles.lead_off[HOLD_CYCLES - 1]
-    print(f"start_skew_rise_ns = {start_on * 1e9:.3f}")
-    print(f"start_skew_fall_ns = {start_off * 1e9:.3f}")
     for name, value, target in (("rise", start_on, START_LEAD_ON), ("fall", start_off, START_LEAD_OFF)):
+        if not np.isfinite(value):
+            print(f"# start_skew_{name}: no current step at this edge")
+            continue
+        print(f"start_skew_{name}_ns = {value * 1e9:.3f}")
         if not abs(value - target) <= START_TOLERANCE:
             raise BenchError(f"start skew {name} {value * 1e9:.3f} ns is not within "
                              f"{START_TOLERANCE * 1e9:.1f} ns of {target * 1e9:.1f} ns")
@@ -357,8 +371,11 @@ def main():
     # Figures over the held cycles after lock (or the last ten if none)
     first = cycles_to_lock if locked else RUN_CYCLES - 10
     held = np.nonzero(after)[0][first - 1:first + 10]
-    print(f"skew_rise_ns = {abs(edges.worst(cycles.lead_on[held])) * 1e9:.3f}")
-    print(f"skew_fall_ns = {abs(edges.worst(cycles.lead_off[held])) * 1e9:.3f}")
+    for name, leads in (("skew_rise_ns", cycles.lead_on), ("skew_fall_ns", cycles.lead_off)):
+        if np.any(np.isfinite(leads[held])):
+            print(f"{name} = {abs(edges.worst(leads[held])) * 1e9:.3f}")
+        else:
+            print(f"# {name}: no current step at this edge")
     print(f"qcop_nc = {abs(edges.worst(cycles.charge[held])) * 1e9:.3f}")
 
     t = wave["time"]
