@@ -28,8 +28,10 @@ xtaila sa    VBN   AGND  AGND  sky130_fd_pr__nfet_01v8 w=5    l=2    ad=1.45  as
 xtailb sb    VBN   AGND  AGND  sky130_fd_pr__nfet_01v8 w=5    l=2    ad=1.45  as=1.45  pd=10.58 ps=10.58
 * degeneration, about 150 kohm in triode
 xdegen sa    VDD18 sb    AGND  sky130_fd_pr__nfet_01v8 w=0.42 l=12   ad=0.122 as=0.122 pd=1.42  ps=1.42
-* gm/ID about 10 at 2.5 uA, gate area kept under 30 fF on VCTL
-xctl   VDD18 VCTL  sa    AGND  sky130_fd_pr__nfet_01v8 w=3    l=1    ad=0.87  as=0.87  pd=6.58  ps=6.58
+* gm/ID about 10 at 2.5 uA, gate area kept under 30 fF on VCTL. The low
+* threshold device moves the hand-over about 0.15 V lower, so that less of
+* the control range above the reset level is flat.
+xctl   VDD18 VCTL  sa    AGND  sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87  as=0.87  pd=6.58  ps=6.58
 xsteer vsp   vref  sb    AGND  sky130_fd_pr__nfet_01v8 w=3    l=1    ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * ----------------------------------------------------------------------------

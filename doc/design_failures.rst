@@ -118,3 +118,66 @@ With a frozen loop, disturbances of 0.1 ns from cycle to cycle gave three
 sign reversals of the lead's change, and the lock rule declared lock. A
 reversal now counts only after the lead has closed half of its start value,
 and a change below 0.05 ns is no decision.
+
+5 Decision logic and integrators
+================================
+
+5.1 Keeper stronger than the write path
+---------------------------------------
+Every decision read VALID = 1 and the timeout never ran. The VALID latch
+was written through two minimum pass gates in series against a 0.42/1
+keeper, so its node reached only 0.57 V. Keepers are now long (L = 2) and
+the pass gates that write kept nodes are 0.84 um to 1 um wide.
+
+5.2 Decide phase stepped over
+-----------------------------
+With a 5 ns maximum step and the default trtol of 7, the simulator stepped
+across a 4 ns to 6 ns decide phase and the ladder stood at 4 units at the
+first decision. Every internal phase of the decision logic now lasts at
+least 10 ns, so the converter bench runs with the default trtol.
+
+5.3 Stale charge between share switches
+---------------------------------------
+The first one-unit step after a ladder change was 20 % short, and up and
+down steps differed by 18 % at ff_hot. A disabled bank's precharge, and at
+85 C its leakage, moved the node between its two series share switches,
+which was dumped onto VCTL when the bank came back. Only enabled banks are
+precharged now, and each bank has one share switch.
+
+5.4 Share switches too long
+---------------------------
+At ss_cold the up step at 0.9 V was 14 % short, because a pass gate of
+L = 0.3 um at 1.71 V of gate drive did not settle within 15 ns at mid-rail.
+The share switches are now L = 0.15 um.
+
+5.5 Reset switch injection
+--------------------------
+VCTL sat 5 mV to 6.5 mV below AGND after a reset, half a unit step, from
+the channel charge of a W = 4, L = 0.5 reset switch. A W = 2, L = 0.3
+switch leaves 1.4 mV to 2.1 mV.
+
+5.6 Decision logic dominated the converter run
+----------------------------------------------
+The first decision logic held 453 transistors and took about 80 % of the
+converter run's CPU time: a 2 us run took 10.7 s with it replaced by wires
+and about 60 s with it, about 35 s of CPU per simulated microsecond in
+all. The decision logic was rewritten with static hand-written latches and
+no standard cells.
+
+5.7 A spurious halving of the turn-off ladder
+---------------------------------------------
+In the first converter run at typical, V_OFF's steps halved after the
+second cycle although every turn-off decision was "up", which slowed the
+turn-off edge's approach to about 35 mV per cycle. The first decision logic
+moved UP about 0.3 ns after the precharge began and set UP to 1 at reset;
+the rewrite takes UP over before the precharge.
+
+6 Delay line range after reset
+==============================
+
+The delay does not change for a control voltage from 0 V to about 0.45 V,
+because the steering pair's control device is off there. In the first
+converter run at typical, the first 7 cycles after release moved V_ON from
+0 V to 0.65 V with no change of lead. A low-threshold control device moves
+the hand-over about 0.15 V lower. Lowering the pair's reference instead
+raised the minimum delay from 6.3 ns to 18 ns and was dropped.

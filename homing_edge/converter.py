@@ -33,7 +33,7 @@ START_LEAD_OFF = 8.0e-9
 START_TOLERANCE = 0.1e-9
 PRESET_TOLERANCE = 0.05     # valley and peak at release against settled
 S1_DELAY_LIMIT = 30e-9
-NGSPICE_TIMEOUT = 900       # s, a hung run fails
+NGSPICE_TIMEOUT = 1800      # s, a hung run fails
 
 
 class BenchError(Exception):
@@ -189,7 +189,7 @@ XIP VDD18 0 VIN_IP VP_IP PGND VPDRV IREF REF HOLD S1SRC X1_IP S4SRC_IP X3_IP DR4
 
 .save {saves}
 .options method=gear maxord=2
-.tran 5n {timing.stop:.6g} 0 5n uic
+.tran 0.5n {timing.stop:.6g} 0 0.5n uic
 
 .control
 set num_threads=1
@@ -350,8 +350,9 @@ def main():
     print(f"# release at {release * 1e6:.2f} us: valley {valley:.3f} A, peak {peak:.3f} A, "
           f"settled {settled.i_valley:.3f} A and {settled.i_peak:.3f} A")
 
-    start_on = cycles.lead_on[HOLD_CYCLES - 1]
-    start_off = cycles.lead_off[HOLD_CYCLES - 1]
+    # The first cycle starts the IP from zero; the others under HOLD count.
+    start_on = median(cycles.lead_on[1:HOLD_CYCLES])
+    start_off = median(cycles.lead_off[1:HOLD_CYCLES])
     for name, value, target in (("rise", start_on, START_LEAD_ON), ("fall", start_off, START_LEAD_OFF)):
         if not np.isfinite(value):
             print(f"# start_skew_{name}: no current step at this edge")

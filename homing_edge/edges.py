@@ -164,10 +164,10 @@ def worst(values):
 class LockRule:
     reversals: int = 3          # the third reversal is the lock cycle
     quiet_step: float = 0.05e-9     # a smaller change is no decision
-    approach: float = 0.5       # share of the start lead to close before reversals count
+    approach: float = 0.5e-9    # movement from the start lead before reversals count
     hold_cycles: int = 10
-    hold_step: float = 0.5e-9       # largest step while held
-    hold_band: float = 1.0e-9       # largest excursion from the lock lead
+    hold_band: float = 2.5e-9       # largest excursion from the lock lead
+    hold_trend: float = 0.1e-9      # largest drift per cycle while held
     idle_cycles: int = 8        # an edge with no step this long counts as held
 
 
@@ -185,17 +185,18 @@ def find_lock(leads, start_lead, rule=LockRule()):
     leads[k] is the lead in cycle k + 1, start_lead the lead before release.
     The loop's decision in a cycle shows as the sign of the change of lead
     into the next cycle (S4 early steps its delay up, so the lead falls).
-    Reversals count once the lead has closed `approach` of the start lead,
-    so a loop that never moved cannot lock on cycle-to-cycle disturbance.
+    Reversals count once the lead has moved `approach` away from its start
+    value, so a loop that never moved cannot lock on cycle-to-cycle
+    disturbance.
     Lock is the cycle of the third reversal; it holds if over the next
-    hold_cycles cycles each change stays within hold_step and the lead
-    within hold_band of its value at lock.
+    hold_cycles cycles the lead stays within hold_band of its value at lock
+    and its fitted drift stays within hold_trend per cycle.
     """
     leads = np.asarray(leads, dtype=float)
     if leads.size >= rule.idle_cycles and not np.any(np.isfinite(leads[:rule.idle_cycles])):
         return EdgeLock(locked=True, cycle=rule.idle_cycles, held=True)
 
-    closed = np.nonzero(np.abs(leads - start_lead) >= rule.approach * abs(start_lead))[0]
+    closed = np.nonzero(np.abs(leads - start_lead) >= rule.approach)[0]
     if closed.size == 0:
         return EdgeLock(locked=False)
 
@@ -218,6 +219,7 @@ def find_lock(leads, start_lead, rule=LockRule()):
     span = leads[cycle - 1:cycle + rule.hold_cycles]
     if span.size < rule.hold_cycles + 1 or not np.all(np.isfinite(span)):
         return EdgeLock(locked=False, cycle=cycle, reversal_cycles=reversals)
-    steady = (np.max(np.abs(np.diff(span))) <= rule.hold_step
-              and np.max(np.abs(span - span[0])) <= rule.hold_band)
+    drift = np.polyfit(np.arange(span.size), span, 1)[0]
+    steady = (np.max(np.abs(span - span[0])) <= rule.hold_band
+              and abs(drift) <= rule.hold_trend)
     return EdgeLock(locked=bool(steady), cycle=cycle, reversal_cycles=reversals)

@@ -186,3 +186,10 @@ def test_drift_after_lock_fails_hold():
 def test_edge_without_steps_counts_as_held():
     lock = edges.find_lock(np.full(20, np.nan), 4e-9)
     assert lock.locked and lock.held and lock.cycle == 8
+
+
+def test_dither_with_disturbance_still_holds():
+    rng = np.random.default_rng(3)
+    leads = homing(4e-9, 1.2e-9, 30) + 0.4e-9 * rng.standard_normal(30)
+    lock = edges.find_lock(leads, 4e-9)
+    assert lock.locked
