@@ -168,9 +168,39 @@ no standard cells.
 ---------------------------------------------
 In the first converter run at typical, V_OFF's steps halved after the
 second cycle although every turn-off decision was "up", which slowed the
-turn-off edge's approach to about 35 mV per cycle. The first decision logic
-moved UP about 0.3 ns after the precharge began and set UP to 1 at reset;
-the rewrite takes UP over before the precharge.
+turn-off edge to about 35 mV per cycle. The first decision logic moved UP
+about 0.3 ns after the precharge began. The rewrite writes UP, VALID and
+the ladder in one phase before the precharge, and its converter run at
+typical showed no such halving.
+
+5.8 Latches flipped under large time steps
+------------------------------------------
+With the default trtol and a 5 ns maximum step, the arrival, UP, VALID and
+ladder latches of the rewrite flipped by themselves at internal edges,
+because steps of 1 ns to 2 ns spanned whole internal transitions. Each
+latch node now carries 20 fF of MIM capacitance, no node is shared by two
+latches, and internal edges are sharpened by extra inverter stages.
+
+5.9 Pre-edge latch not writable at ss_cold
+------------------------------------------
+The latch that records an input's state as its window opens sat at 0.6 V
+at ss_cold, because its feedback inverter was too strong for two pass gates
+in series. The data is now buffered by an inverter, the feedback inverter
+is L = 4 um and the pass gate 0.84 um wide.
+
+5.10 Shared write tree
+----------------------
+Sharing one write tree between latches held UP_ON low through a ladder bit
+in ladder state 1. Every latch node now has its own strobe transistor at
+the top of its stack.
+
+5.11 Timeout timer parked at its threshold
+------------------------------------------
+The timer's restore path was gated by the half-set timeout latch, which
+formed a negative feedback loop that parked the timer at its threshold.
+The timer is now restored only in the opposite half of REF. At ff_hot no
+timeout fired by cycle 11, from leakage and shrinking charge packets; the
+packets are now 2 uA, and the threshold about 1.05 V.
 
 6 Delay line range after reset
 ==============================
@@ -181,3 +211,14 @@ converter run at typical, the first 7 cycles after release moved V_ON from
 0 V to 0.65 V with no change of lead. A low-threshold control device moves
 the hand-over about 0.15 V lower. Lowering the pair's reference instead
 raised the minimum delay from 6.3 ns to 18 ns and was dropped.
+
+7 Converter bench accuracy
+==========================
+
+With a 5 ns maximum time step, S4's current edges under HOLD moved by
+0.6 ns at turn-on and 1 ns at turn-off from one cycle to the next, and
+the mean delay of the S4 path moved by up to 0.7 ns between maximum steps
+of 0.5 ns, 1 ns, 2 ns and 5 ns, while S1's edges stayed within 0.03 ns.
+The starved ramps of the delay lines were integrated too coarsely. The
+bench now limits the step to 0.5 ns, which repeats S4's edges within
+0.06 ns and costs about 20 % more time than a 5 ns limit.
