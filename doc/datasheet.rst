@@ -145,3 +145,112 @@ the sign of the change of lead into the next cycle, and reversals count
 once the lead has closed half of its start value. A lock holds if over the
 next 10 cycles the lead stays within 2.5 ns of its value at lock and drifts
 by no more than 0.1 ns per cycle.
+
+5 Benches
+=========
+
+Every figure of this document names the run that made it. The benches are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Bench
+     - What it does
+   * - converter
+     - ``homing_edge/converter.py`` around the bench-only power stage
+       (``bench/power_stage.spice``): S1 to S4 as g5v0d10v5 devices, D1 as
+       a Schottky model, 10 uH with 0.25 ohm, C_FLY 4.7 uF, C_O 10 uF and
+       C_OP 1 uF with 5 mohm each, 1 nH packages on VIN and PGND, and a
+       load resistor from V_P to V_N. The duty and the presets come from a
+       loss-inclusive operating point; a bench loop below 20 kHz holds
+       V_P - V_N at 10 V. Up to three trim runs of 4 cycles under HOLD set
+       S1's rise and fall delays so that S4 leads by 4.0 ns and 8.0 ns, and
+       correct the duty from the drift of the valley current. The main run
+       holds 3 cycles, releases, and runs 32 cycles more. The bench refuses
+       to report when the valley or peak at release is more than 5 % from
+       its settled value or a start skew more than 0.1 ns from its target.
+       Skew is taken between the 50 % points of each switch's current step;
+       the charge per cycle is C_OP's current integrated from the middle of
+       one discharging phase to the next.
+   * - vcdl
+     - ``bench/vcdl.sp``: both delay lines, the level shifter, the buffer
+       and S4's gate, with each control voltage at 0 V and at VDD18 - 50 mV.
+   * - mismatch
+     - ``bench/mismatch.sp``: det1 and det4 with their level shifters,
+       driven by replica switches at 1/100 of S1 and S4, with 30 fixed-seed
+       samples at typical.
+   * - pd
+     - ``bench/pd.sp``: the decision logic with both integrators, checking
+       decisions, qualification, the ladder, the unit steps, HOLD and the
+       timeout; it counts its own failures. No row of the specification
+       reads it, so sign-off does not run it; it serves block runs with
+       ``signoff sim``.
+
+6 Results
+=========
+
+The figures below come from the schematic with estimated wire loads, in
+the whole ``signoff run signoff/homing_edge.toml`` of this revision
+(converter, vcdl and mismatch benches). The specification's own table, with
+every row, is generated into README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Locked, 100 mA (bench rule of section 4)
+     - 0
+     - no value
+     - 1
+     - 1
+   * - Cycles to lock, 100 mA
+     - 14 (not held)
+     - no value
+     - 15
+     - 40 at most
+   * - Residual skew, turn-on / turn-off (ns)
+     - 3.53 / 3.70
+     - no value
+     - 2.57 / 2.88
+     - 2.5 at most
+   * - C_OP charge per locked cycle at 3.7 V (nC)
+     - 1.11
+     - no value
+     - 0.96
+     - (2.5 at 2.7 V)
+   * - Quiescent current at 3.7 V (uA)
+     - 39.4
+     -
+     -
+     - 120 at most
+   * - Delay range, rise / fall (ns)
+     - 25.4 / 25.7
+     - 27.1 / 27.6
+     - 22.7 / 22.9
+     - 12 at least
+   * - Skew sigma, 30 samples, turn-on / turn-off (ns)
+     - 0.40 / 0.17
+     -
+     -
+     - 0.8 at most
+
+At ss_cold the bench's power stage cannot hold 10 V at 100 mA from 2.7 V,
+so those runs give no value; at 2.7 V no corner gave a charge figure. The
+30 mA runs gave no value at tt and ff_hot, where the bench refused to
+report, and 0 at ss_cold. ``signoff/pending`` lists each row with its
+reason.
+
+The plot below is the typical converter run of the same sign-off: S4's
+lead at each edge and the net charge into C_OP per cycle, from 3 cycles
+under HOLD through 32 cycles after release. The charge falls from 2.8 nC
+per cycle to 0.45 nC to 1.1 nC, while both leads settle near 3 ns instead
+of zero.
+
+.. image:: skew_per_cycle.png

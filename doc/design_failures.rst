@@ -222,3 +222,48 @@ of 0.5 ns, 1 ns, 2 ns and 5 ns, while S1's edges stayed within 0.03 ns.
 The starved ramps of the delay lines were integrated too coarsely. The
 bench now limits the step to 0.5 ns, which repeats S4's edges within
 0.06 ns and costs about 20 % more time than a 5 ns limit.
+
+7.2 Power stage short at 2.7 V
+------------------------------
+At ss_cold (2.7 V, 0 C, slow devices) the trim runs showed the valley
+current falling by 15.8 mA per cycle at a duty of 0.83 and again at 0.88,
+and the third trim asked for a duty above 1, so the bench stopped. S1 was
+sized for 0.5 ohm at 3.7 V of gate drive and 27 C; at 2.7 V on slow
+devices its drop, with the inductor's and S4's, leaves the converter
+short of the 10 V at 100 mA that the bench holds. The fix is an S1 sized
+for 0.5 ohm at 2.7 V on slow devices, about 2.5 times wider; it is not
+applied yet, and the rows that run at ss_cold stay pending. The same
+happened at 2.7 V at tt. The bench now stops with a plain message once the
+duty trim passes 0.95.
+
+7.3 Disturbance after release
+-----------------------------
+Under HOLD, S4's current edges repeat within 0.06 ns from cycle to cycle.
+After release the turn-off lead moves by up to 0.5 ns from one cycle to the
+next (signoff run, tt), against a single step of 0.1 ns to 0.3 ns and a
+budget of 0.1 ns, so the reversals counted from the switch currents start
+early and the hold test fails. The cause is not traced yet; the decision
+logic's timers and the delay lines share VBN, and the logic switches at
+each REF edge. The fix is open.
+
+7.4 Operating point in discontinuous conduction
+-----------------------------------------------
+At 30 mA and 3.7 V the bench refused to report, because the peak current
+at release was 0.181 A against the 0.200 A of the discontinuous-conduction
+operating point, which leaves out the switches' and the diode's drops. The
+fix, a settled peak taken from the trim runs, is open.
+
+7.5 Start skew moves between trim and main run
+----------------------------------------------
+At ff_hot the trim runs ended within 0.05 ns of the targets, but the main
+run started from 7.83 ns (30 mA) and 8.21 ns (2.7 V) at turn-off, outside
+the 0.1 ns that the bench allows, so it refused to report. The trim's last
+correction is not verified by another trim run. The fix is open.
+
+7.6 Detection offset in the converter
+-------------------------------------
+In the typical converter run the loop settles with S4 early by about
+3.2 ns at turn-on and 3.0 ns at turn-off, although under HOLD the two
+detection paths match within 0.1 ns and each trip sits within 0.8 ns of
+its current edge. The difference appears only once the loop steps; its
+cause is not traced yet.

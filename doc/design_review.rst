@@ -113,17 +113,24 @@ The table lists each finding with the bench, row or test that exercises it.
      - V_ON drifts to a rail during a long light-load spell and the loop
        then relocks with its smallest step, or never.
      - medium
-     - After 8 cycles without a qualified decision an edge's control
-       voltage returns to the reset level and its ladder to 8 transfers.
-     - ``pd`` block bench (timeout case); a converter run from a drifted
-       V_ON with a load step is pending (``drift_relock``).
+     - After about 8 cycles without a qualified decision an edge's control
+       voltage returns to the reset level and its ladder to 8 units, from
+       an analog timer in ``pd`` that each qualified decision clears.
+     - ``bench/pd.sp`` (timeout at cycle 9 to 10 at all three corners,
+       control voltage back at the reset level); a converter run from a
+       drifted V_ON with a load step is pending (``drift_relock``).
    * - R3
      - The detectors time the drain voltage near zero, several ns after
        the current edge at turn-on and before it at turn-off, so aligned
        trips leave 1 ns to 2.6 ns of skew.
      - high
-     - Open. The residual is measured from the switch currents in the
-       converter bench and in the mismatch bench's mean.
+     - Partly fixed. Each detector now trips 3.85 V below its own
+       switch's off level (1.2 V for S1, 2.15 V for S4), so equal slopes
+       give equal lag. In the converter at typical under HOLD, det1 trips
+       0.81 ns after S1's 50 % current point at turn-on and det4 0.44 ns
+       after S4's; at turn-off 0.15 ns and 0.75 ns before them, and both
+       paths take 0.8 ns to 0.9 ns. After release the loop still settles
+       with S4 about 3 ns early (signoff run, tt), so the case stays open.
      - Rows ``skew_rise``, ``skew_fall``, ``cop_charge``; listed in pending
        while unmet.
    * - R4
@@ -131,5 +138,10 @@ The table lists each finding with the bench, row or test that exercises it.
        included, cancels to minus the VPDRV current.
      - medium
      - The figure sums only the pins that feed current in: VDD18, VIN,
-       VP, IREF, S1SRC and X1.
+       VP, IREF, S1SRC and X1. Checked once against the block currents, in
+       a converter run at typical with the first decision logic
+       (schematic): 38.6 uA from the pins, of which det1's pins (VIN,
+       S1SRC, X1) carried 6.8 uA and VP 5.4 uA, against det1 6.8 uA and
+       det4 5.2 uA from the mismatch bench, and VDD18 16.5 uA against
+       the two delay lines, bias and logic from their block benches.
      - Row ``quiescent``.

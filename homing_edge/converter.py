@@ -32,6 +32,7 @@ START_LEAD_ON = 4.0e-9
 START_LEAD_OFF = 8.0e-9
 START_TOLERANCE = 0.1e-9
 PRESET_TOLERANCE = 0.05     # valley and peak at release against settled
+DUTY_LIMIT = 0.95           # REF must fall each cycle
 S1_DELAY_LIMIT = 30e-9
 NGSPICE_TIMEOUT = 1800      # s, a hung run fails
 
@@ -280,6 +281,9 @@ def timing_for(cond, duty_trim, s1_rise, s1_fall):
     duty is shorter by the difference of S1's two delays.
     """
     point = settle(cond.vin, cond.iload, cond.temp, duty_trim=duty_trim)
+    if point.duty > DUTY_LIMIT:
+        raise BenchError(f"the power stage cannot hold V_P - V_N at {cond.iload * 1e3:.0f} mA "
+                         f"from {cond.vin} V here: the duty trim asks for {point.duty:.3f}")
     return point, Timing(duty=point.duty - (s1_fall - s1_rise) / PERIOD,
                          s1_rise=s1_rise, s1_fall=s1_fall, hold_until=0.0, stop=0.0,
                          il0=point.i_valley, vcf0=point.v_cfly)

@@ -21,7 +21,8 @@ def skew_per_cycle(csv, label, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    data = np.genfromtxt(csv, delimiter=",", names=True)
+    # the first cycle starts the IP from zero and is left out
+    data = np.genfromtxt(csv, delimiter=",", names=True)[1:]
     cycle = data["cycle"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     top.plot(cycle, data["lead_on_ns"], "o-", ms=3, label="turn-on")
