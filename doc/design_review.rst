@@ -2,11 +2,12 @@
 homing-edge review
 =====================
 
-The plan was reviewed before design work by reading it against the
-specification, working concrete cases by hand. A second reading of the plan
-added cases R1 to R4. Each row below gives the failing case, its severity,
-the fix and the test or run that covers it. Rows whose part is not built yet
-name the entry of ``signoff/pending`` that holds them open.
+The plan's review, made before design work, found cases 1 to 10 by
+working concrete cases through the plan against the specification, and a
+second reading of the plan added cases R1 to R4. Each row below gives the
+failing case, its severity, the fix and the test or run that covers it.
+Rows whose part is not built yet name the entry of ``signoff/pending`` that
+holds them open.
 
 1 Findings
 ==========
