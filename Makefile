@@ -8,7 +8,7 @@ PYTHON        := $(VENV)/bin/python
 PIP           := $(VENV)/bin/pip --disable-pip-version-check --no-cache-dir
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv converter test tables layout layout-views signoff readme plots clean
+.PHONY: all venv converter test selftest flow tables layout layout-views signoff readme plots clean
 
 all: test
 
@@ -43,6 +43,14 @@ converter: venv
 # Unit tests of the measurements
 test: venv
 	$(PYTHON) -m pytest -q tests
+
+# Self-test bench in Icarus
+selftest:
+	tb/run.sh
+
+# Stock OpenROAD flow and timing of the self-test
+flow:
+	flow/run.sh
 
 # Sizing tables from ngspice sweeps
 tables: venv

@@ -5,7 +5,8 @@ converter: homing_edge in the hybrid converter, S4 edges against S1
 * The kit header, the cells netlist and the run's parameters are included by
 * name from the folder that ngspice runs in. Without a converter.param there,
 * the typical one beside this deck is taken. `make converter` leaves a typical
-* header.spice and cells.spice in build/converter_tt for a run by hand.
+* header.spice, cells.spice and the compiled self-test selftest.vvp in
+* build/converter_tt for a run by hand.
 
 .include header.spice
 .include cells.spice
@@ -88,10 +89,36 @@ BS3      G3D    0      v = 'v(vp) * (1 - 0.125 * (1 + tanh((v(saw) - s3_on - v(d
 RG3      G3D    G3     0.05
 
 * ----------------------------------------------------------------------------
-* HOLD
+* Self-test
 * ----------------------------------------------------------------------------
-VHOLD    HOLDD  0      pwl(0 {vdd} {hold_until} {vdd} {hold_until + 1n} 0)
-RHOLD    HOLDD  HOLD   200
+* The self-test runs in Icarus through d_cosim, compiled by the bench script
+* into selftest.vvp. RESET_N pulses low at the start and START rises at
+* start_at, each between 100 ns and 500 ns after a REF rise as the tester must
+* move them. The next REF rise releases HOLD. Every bridge has its own instance,
+* because a dac_bridge with several inputs gave unknown levels for ones.
+VRESETN  RESETNA 0     pwl(0 {vdd} 2n {vdd} 2.2n 0 200n 0 200.2n {vdd})
+VSTART   STARTA  0     pwl(0 0 {start_at} 0 {start_at + 1n} {vdd})
+.model   tolog   adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=10p fall_delay=10p
+.model   toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.5n t_fall=0.5n
+AREF     [REF]       [ref_d]       tolog
+ARESETN  [RESETNA]   [resetn_d]    tolog
+ASTART   [STARTA]    [start_d]     tolog
+AUPON    [UP_ON]     [up_on_d]     tolog
+AVALON   [VALID_ON]  [valid_on_d]  tolog
+AUPOFF   [UP_OFF]    [up_off_d]    tolog
+AVALOFF  [VALID_OFF] [valid_off_d] tolog
+ASELF    [ref_d resetn_d start_d up_on_d valid_on_d up_off_d valid_off_d]
++        [hold_d pass_d count5_d count4_d count3_d count2_d count1_d count0_d] selftest
+.model   selftest d_cosim simulation="ivlng" sim_args=["selftest.vvp"]
+AHOLD    [hold_d]    [HOLDD]       toanalog
+APASS    [pass_d]    [PASS]        toanalog
+ACOUNT5  [count5_d]  [COUNT5]      toanalog
+ACOUNT4  [count4_d]  [COUNT4]      toanalog
+ACOUNT3  [count3_d]  [COUNT3]      toanalog
+ACOUNT2  [count2_d]  [COUNT2]      toanalog
+ACOUNT1  [count1_d]  [COUNT1]      toanalog
+ACOUNT0  [count0_d]  [COUNT0]      toanalog
+RHOLD    HOLDD   HOLD  200
 
 * ----------------------------------------------------------------------------
 * homing_edge
@@ -108,7 +135,8 @@ XIP      VDD18 0 VIN_IP VP_IP PGND VP IREF REF HOLD S1SRC X1_IP PGND X3 DR4
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.save v(ref) v(vp) v(vn) v(s1s) v(x1) v(xip.e1) v(xip.e4)
+.save v(ref) v(vp) v(vn) v(s1s) v(x1) v(xip.e1) v(xip.e4) v(von) v(voff)
++     v(hold) v(pass) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 +     i(v.xps.vms1) i(v.xps.vms4) i(l.xps.l1) i(v.xps.vmcop)
 +     i(vmvdd) i(vmiref) i(vmvin) i(vmvp) i(vms1src) i(vmx1)
 * reltol = 1e-4 keeps S4's edges within 0.02 ns of a 0.25 ns maximum step

@@ -519,3 +519,19 @@ extraction found no ``build/gds/det1.gds``, and the planted layout fault's
 rebuild stopped with "No module named 'gdstk'". ``.ci/run`` now calls
 ``make layout``, whose rule installs gdstk into ``build/venv`` and draws the
 three cells before any configuration runs.
+
+9.2 Self-test co-simulation and ngspice's truncation tolerance
+--------------------------------------------------------------
+With the self-test inside the converter run through d_cosim, the same 2 us
+of the typical deck under HOLD took 9516 accepted time points and 235 s,
+against 5585 and 131 s without it (ngspice ``rusage``, schematic, outside
+CI). A single adc_bridge on a grounded node does the same, and an
+``.options trtol`` line no longer changes the step count: ngspice sets the
+truncation tolerance TRTOL to 1 in place of 7 whenever the deck holds an
+event-driven instance. The truncation test scales with TRTOL times RELTOL, so
+RELTOL = 7e-4 gave back 5608 points, but RELTOL also sets Newton's
+convergence, which must stay at 1e-4 for edge timing (note 7.3). The
+converter runs therefore keep RELTOL = 1e-4 with the tighter truncation
+tolerance and take about 1.8 times as long. The bench's limit for one
+ngspice run was raised from 3000 s to 9000 s, and the run time stays an
+open item.

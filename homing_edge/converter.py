@@ -47,8 +47,9 @@ LIGHT_LOAD       = 0.05     # A of valley, below which the trim run sets the set
 DISCONTINUOUS    = 5e-3     # A of valley, below which conduction is discontinuous
 DUTY_LIMIT       = 0.95     # REF must fall each cycle
 S1_DELAY_LIMIT   = 30e-9
+START_DELAY      = 300e-9   # after a REF rise, inside the self-test's 100 ns to 500 ns
 CHECK_MARGIN     = 20e-9    # past a REF rise, so the cycle before it is complete
-NGSPICE_TIMEOUT  = 3000     # s for one run; a hung ngspice fails
+NGSPICE_TIMEOUT  = 9000     # s for one run; a hung ngspice fails
 DETECTOR_SWING   = 0.5      # share of VDD18 that a detector output step must exceed
 EXTREME_WINDOW   = (20e-9, 60e-9)   # around a REF edge, holds S1's switching
 LOCK_RULE        = edges.LockRule()
@@ -129,6 +130,22 @@ def typical_conditions(workdir):
                       corner["temp"], header, netlist, workdir)
 
 
+def build_selftest(workdir):
+    """The self-test compiled for d_cosim, as selftest.vvp in the run folder."""
+    sources = [ROOT / "bench" / "selftest_cosim.sv", ROOT / "rtl" / "selftest.sv"]
+    for source in sources:
+        if not source.exists():
+            raise BenchError(f"{source} is missing")
+    try:
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(workdir / "selftest.vvp")]
+                                + [str(source) for source in sources],
+                                capture_output=True, text=True, timeout=120)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not installed") from None
+    if result.returncode != 0:
+        raise BenchError(f"the self-test does not compile: {result.stderr.strip()[:400]}")
+
+
 def link_inputs(cond):
     """header.spice and cells.spice in the run folder, where the deck finds them."""
     for name, target in (("header.spice", cond.header), ("cells.spice", cond.netlist)):
@@ -148,7 +165,7 @@ class Timing:
     duty: float             # S1's on-time over the period
     s1_rise: float          # S1 driver delay after REF rises
     s1_fall: float          # S1 driver delay after REF falls
-    hold_until: float       # HOLD falls here
+    start_at: float         # START rises; the next REF rise releases HOLD
     stop: float
     il0: float
     vcf0: float
@@ -158,7 +175,7 @@ def write_parameters(path, timing):
     rows = (("duty", f"{timing.duty:.6f}"),
             ("s1_rise", f"{timing.s1_rise * 1e9:.4f}n"),
             ("s1_fall", f"{timing.s1_fall * 1e9:.4f}n"),
-            ("hold_until", f"{timing.hold_until * 1e6:.6f}u"),
+            ("start_at", f"{timing.start_at * 1e6:.6f}u"),
             ("tstop", f"{timing.stop * 1e6:.6f}u"),
             ("il0", f"{timing.il0:.6f}"),
             ("vcf0", f"{timing.vcf0:.6f}"))
@@ -350,6 +367,22 @@ def measure(wave, vdd):
         v_out=np.interp(rises, t, wave["v(vp)"] - wave["v(vn)"]), charge=charge)
 
 
+def selftest_outputs(wave, vdd):
+    """COUNT and PASS of the self-test at the end of the record."""
+    levels = {}
+    for name in ("pass", *(f"count{bit}" for bit in range(6))):
+        vector = f"v({name})"
+        if vector not in wave:
+            raise BenchError(f"the record has no {vector}")
+        level = wave[vector][-1]
+        if not (level < 0.2 * vdd or level > 0.8 * vdd):
+            raise BenchError(f"self-test output {name.upper()} ends at {level:.2f} V, "
+                             "neither low nor high")
+        levels[name] = int(level > 0.5 * vdd)
+    count = sum(levels[f"count{bit}"] << bit for bit in range(6))
+    return count, levels["pass"]
+
+
 def median(values):
     """Median of the finite values, NaN where there are none."""
     values = np.asarray(values, dtype=float)
@@ -395,7 +428,7 @@ def timing_for(cond, duty_trim, s1_rise, s1_fall):
         raise BenchError(f"the power stage cannot hold V_P - V_N at {cond.iload * 1e3:.0f} mA "
                          f"from {cond.vin} V here: the duty trim asks for {point.duty:.3f}")
     return point, Timing(duty=point.duty,
-                         s1_rise=s1_rise, s1_fall=s1_fall, hold_until=0.0, stop=0.0,
+                         s1_rise=s1_rise, s1_fall=s1_fall, start_at=0.0, stop=0.0,
                          il0=point.i_valley, vcf0=point.v_cfly)
 
 
@@ -420,7 +453,7 @@ def trim(cond):
     """
     s1_rise, s1_fall = 12e-9, 18e-9
     point, timing = timing_for(cond, 0.0, s1_rise, s1_fall)
-    timing = replace(timing, hold_until=2 * checkpoint(TRIM_CYCLES))
+    timing = replace(timing, start_at=2 * checkpoint(TRIM_CYCLES))
     wave, cpu, simulated = run_fixed(cond, timing, "trim", TRIM_CYCLES)
     cycles = measure(wave, cond.vdd)
     if cycles.count != TRIM_CYCLES:
@@ -508,15 +541,18 @@ def main(argv=None):
     cond = conditions_from_environment()
     cond.workdir.mkdir(parents=True, exist_ok=True)
     link_inputs(cond)
+    build_selftest(cond.workdir)
     print(f"# converter bench: {cond.corner}, {cond.vin} V, {cond.iload * 1e3:.0f} mA, "
           f"{cond.temp} C", flush=True)
 
     settled, timing, cpu, simulated = trim(cond)
 
-    # Main run: HOLD, release, then until lock and its held cycles, or the cap
-    release = (HOLD_CYCLES - 1) * PERIOD + 0.5 * (1 + timing.duty) * PERIOD
+    # Main run: HOLD, release, then until lock and its held cycles, or the cap.
+    # START rises within the tester's window after a REF rise, and the next
+    # REF rise releases HOLD and starts cycle 1.
+    release = (HOLD_CYCLES - 1) * PERIOD + START_DELAY
     last = HOLD_CYCLES + LOCK_CAP + LOCK_RULE.hold_cycles
-    run = replace(timing, hold_until=release, stop=checkpoint(last) + CHECK_MARGIN)
+    run = replace(timing, start_at=release, stop=checkpoint(last) + CHECK_MARGIN)
     write_parameters(cond.workdir / "converter.param", run)
     session = Session(cond, "main")
     try:
@@ -587,6 +623,14 @@ def report(cond, wave, cycles, states):
             print(f"{name} = {value:.3f}")
         else:
             print(f"# not locked, {name} over the last {window.size} cycles: {value:.3f}")
+
+    count, passed = selftest_outputs(wave, cond.vdd)
+    print(f"selftest_count = {count}")
+    print(f"selftest_pass = {passed}")
+    if locked:
+        print(f"count_error_cycles = {abs(count - cycles_to_lock)}")
+    else:
+        print("# not locked: no lock cycle to compare the self-test's count with")
 
     t = wave["time"]
     inside = (t >= cycles.rises[window[0]]) & (t <= cycles.rises[window[-1]])

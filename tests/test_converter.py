@@ -100,7 +100,7 @@ def parameter_names(text):
 
 
 def test_written_parameters_match_the_typical_file(tmp_path):
-    timing = converter.Timing(duty=0.68, s1_rise=12e-9, s1_fall=18e-9, hold_until=2.8e-6,
+    timing = converter.Timing(duty=0.68, s1_rise=12e-9, s1_fall=18e-9, start_at=2.8e-6,
                               stop=53e-6, il0=0.2, vcf0=3.4)
     converter.write_parameters(tmp_path / "converter.param", timing)
     written = parameter_names((tmp_path / "converter.param").read_text())

@@ -65,7 +65,9 @@ On a fresh machine of this kind (SKY130 kit in `$PDK_ROOT`, ngspice, and the too
 | command | what it does |
 |---|---|
 | `make converter` | the converter bench at typical (3.7 V, 100 mA, 27 C): trims the start skews under HOLD, releases the loop, prints skew, lock and C_OP charge |
-| `make test` | the unit tests of the edge and charge measurements |
+| `make test` | the unit tests of the edge and charge measurements and of the model |
+| `make selftest` | the self-test's Icarus bench around a model of the loop's decisions, which prints failures and unknown outputs |
+| `make flow` | the stock OpenROAD flow on the self-test (sky130hd), timed by OpenSTA at the slow and fast corners with a 5 % derate |
 | `make tables` | rebuilds the sizing tables in `homing_edge/tables/` from ngspice sweeps |
 | `make layout` | draws det1, det4 and the delay line into `build/gds/` with the gdstk script `layout/draw.py` |
 | `make layout-views` | the layout PNGs in `doc/`, with KLayout's Python (`$PYTHON_EXE`) |
@@ -76,7 +78,7 @@ On a fresh machine of this kind (SKY130 kit in `$PDK_ROOT`, ngspice, and the too
 
 ## Tools
 
-The project needs ngspice (45), Python 3, GNU Make, and `signoff`, the sign-off command of this machine. `make` installs NumPy, pytest and gdstk (and matplotlib for `make plots`) from the package registry into `build/venv`. The layout views use KLayout's Python module through `$PYTHON_EXE`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
+The project needs ngspice (45), Python 3, GNU Make, and `signoff`, the sign-off command of this machine. The self-test needs Icarus Verilog 13 (also inside the converter bench, through ngspice's d_cosim), Yosys with its built-in read_slang, OpenROAD with OpenSTA, and the OpenROAD flow scripts in `$FLOW_HOME`. `make` installs NumPy, pytest and gdstk (and matplotlib for `make plots`) from the package registry into `build/venv`. The layout views use KLayout's Python module through `$PYTHON_EXE`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason.
 
 ## Layout of the repository
 
@@ -85,7 +87,10 @@ The project needs ngspice (45), Python 3, GNU Make, and `signoff`, the sign-off 
 | `circuit/` | one subcircuit per block, and the analog top level `homing_edge.spice` |
 | `bench/` | ngspice decks and the bench-only power stage |
 | `homing_edge/` | Python package: edge and charge measurements, converter bench, operating point, sizing tables |
-| `tests/` | pytest; `tests/cases/` for the project's own inputs |
+| `rtl/` | self-test SystemVerilog |
+| `tb/` | Icarus testbench of the self-test and its loop model |
+| `flow/` | OpenROAD flow settings, constraints and timing script of the self-test |
+| `tests/` | pytest; `tests/cases/` for the project's own inputs, `tests/faults/` for planted faults |
 | `layout/` | gdstk script that draws det1, det4 and the delay line, and the script of the layout views |
 | `doc/` | datasheet, design review, design failure notes, plots |
 | `signoff/` | configurations of the whole IP and of each drawn block, copies of the locked limits, pending list |
