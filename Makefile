@@ -8,7 +8,7 @@ PYTHON        := $(VENV)/bin/python
 PIP           := $(VENV)/bin/pip --disable-pip-version-check --no-cache-dir
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv converter test selftest flow tables layout layout-views signoff readme plots clean
+.PHONY: all venv converter drift-relock test selftest flow tables layout layout-views signoff readme datasheet plots clean
 
 all: test
 
@@ -39,6 +39,11 @@ $(VENV)/installed-plots: $(VENV)/installed
 # Converter bench at typical: skew, lock and C_OP charge
 converter: venv
 	$(PYTHON) -m homing_edge.converter
+
+# Relock from V_ON at VDD18 after 12 cycles at 30 mA and a step to 100 mA,
+# outside CI (about an hour of one core)
+drift-relock: venv
+	$(PYTHON) -m homing_edge.converter --drift-relock
 
 # Unit tests of the measurements
 test: venv
@@ -71,6 +76,10 @@ signoff: venv layout
 # Results table of README.md from the last sign-off run
 readme: venv
 	$(PYTHON) -m homing_edge.readme_table
+
+# Results table of doc/datasheet.rst from the last sign-off run
+datasheet: venv
+	$(PYTHON) -m homing_edge.datasheet_table
 
 # PNG views of the layouts in doc/, with KLayout's Python
 layout-views: layout

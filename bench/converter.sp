@@ -42,7 +42,22 @@ IREF     IRS    IREF   10u
 * ----------------------------------------------------------------------------
 XPS      VBAT 0 PGND VIN S1S X1 X2 X3 VP VN G1 G2 G3 DR4 power_stage
 +        il0={il0} vcf0={vcf0} vo0=10 vop0=5.3 vbat0={vin}
-RLOAD    VP     VN     {rload}
+RLOAD    VP     VN     {10 / iload_start}
+
+* Load step and drifted V_ON for the relock run (make drift-relock), idle in
+* every other run: at step_at the load rises from iload_start to iload and
+* a charge into DUTYI moves the duty by duty_jump, so that the slow duty loop
+* needs not find the new operating point. Until drift_until, V_ON is held at
+* VDD18 through 1 kohm.
+.param   rstep    = {10 / max(iload - iload_start, 1e-6)}
+RSTEP    VP     NSTEP  {rstep}
+SSTEP    NSTEP  VN     STEPC  0      swbench
+VSTEPC   STEPC  0      pwl(0 0 {step_at} 0 {step_at + 1n} 1)
+IJUMP    0      DUTYI  pulse(0 {duty_jump * 10} {step_at} 1n 1n 98n 1)
+SDRIFT   VDRIFT VON    DRIFTC 0      swbench
+VDRIFTS  VDRIFT 0      {vdd}
+VDRIFTC  DRIFTC 0      pwl(0 {drift_until > 0 ? 1 : 0} {max(drift_until, 1n)} {drift_until > 0 ? 1 : 0} {max(drift_until, 1n) + 1n} 0)
+.model   swbench  sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 * ----------------------------------------------------------------------------
 * Duty loop and timing
@@ -141,7 +156,11 @@ XIP      VDD18 0 VIN_IP VP_IP PGND VP IREF REF HOLD S1SRC X1_IP PGND X3 DR4
 +     i(vmvdd) i(vmiref) i(vmvin) i(vmvp) i(vms1src) i(vmx1)
 * reltol = 1e-4 keeps S4's edges within 0.02 ns of a 0.25 ns maximum step
 * at a 1 ns maximum step. The default reltol moved them by up to 0.5 ns.
-.options method=gear maxord=2 reltol=1e-4
+* The self-test's event-driven instances make ngspice set trtol to 1 in
+* place of 7; chgtol = 7e-14 gives back most of the steps on small charges
+* while every truncation test stays as tight as trtol = 7 with the default
+* chgtol.
+.options method=gear maxord=2 reltol=1e-4 chgtol=7e-14
 .tran 0.5n {tstop} 0 1n uic
 
 * The bench script defines "stepped" and extends the run itself.

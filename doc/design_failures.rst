@@ -528,10 +528,11 @@ against 5585 and 131 s without it (ngspice ``rusage``, schematic, outside
 CI). A single adc_bridge on a grounded node does the same, and an
 ``.options trtol`` line no longer changes the step count: ngspice sets the
 truncation tolerance TRTOL to 1 in place of 7 whenever the deck holds an
-event-driven instance. The truncation test scales with TRTOL times RELTOL, so
-RELTOL = 7e-4 gave back 5608 points, but RELTOL also sets Newton's
-convergence, which must stay at 1e-4 for edge timing (note 7.3). The
-converter runs therefore keep RELTOL = 1e-4 with the tighter truncation
-tolerance and take about 1.8 times as long. The bench's limit for one
-ngspice run was raised from 3000 s to 9000 s, and the run time stays an
-open item.
+event-driven instance. RELTOL = 7e-4 gave back 5608 points, but RELTOL also
+sets Newton's convergence, which stays at 1e-4 for edge timing (note 7.3).
+The truncation test compares each charge's error with TRTOL times RELTOL
+times the larger of the charge and CHGTOL, so the converter deck now sets
+CHGTOL to 7e-14 in place of 1e-14. Every truncation test is then at least
+as tight as with TRTOL = 7 and the default CHGTOL, and the same 2 us took
+6690 points and 122 s. The bench's limit for one ngspice run was also
+raised from 3000 s to 9000 s.

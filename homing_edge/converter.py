@@ -7,10 +7,12 @@ Run by signoff as a command bench (it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and the corner variables), or from the project's root at the
 typical corner of the configuration:
 
-    python3 -m homing_edge.converter [--hold-only]
+    python3 -m homing_edge.converter [--hold-only | --drift-relock]
 
 --hold-only stops after the main run's cycles under HOLD, with the operating
-point at release, the start skews and the trip errors.
+point at release, the start skews and the trip errors. --drift-relock runs
+the relock after a light-load spell in place of the main run, in
+build/drift_relock at typical.
 """
 
 import argparse
@@ -53,6 +55,9 @@ NGSPICE_TIMEOUT  = 9000     # s for one run; a hung ngspice fails
 DETECTOR_SWING   = 0.5      # share of VDD18 that a detector output step must exceed
 EXTREME_WINDOW   = (20e-9, 60e-9)   # around a REF edge, holds S1's switching
 LOCK_RULE        = edges.LockRule()
+DRIFT_LOAD       = 0.03     # A, light load of the relock run
+DRIFT_CYCLES     = 12       # cycles at light load after release
+DRIFT_FREE       = 3        # V_ON let go this many cycles before the step
 
 # Supply and sense pins of the IP. VPDRV carries S4's gate charge, and S4SRC
 # and X3 return det4's bias to PGND.
@@ -80,7 +85,7 @@ class Conditions:
     workdir: Path
 
 
-def conditions_from_environment():
+def conditions_from_environment(folder="converter_tt"):
     env = os.environ
     if "SIGNOFF_HEADER" in env:
         return Conditions(
@@ -94,7 +99,7 @@ def conditions_from_environment():
             netlist=Path(env["SIGNOFF_NETLIST"]),
             workdir=Path(env["SIGNOFF_DIR"]),
         )
-    return typical_conditions(ROOT / "build" / "converter_tt")
+    return typical_conditions(ROOT / "build" / folder)
 
 
 def typical_conditions(workdir):
@@ -169,6 +174,10 @@ class Timing:
     stop: float
     il0: float
     vcf0: float
+    iload_start: float = None   # load before the load step; None keeps the corner's
+    step_at: float = 1.0        # load step and duty jump; after the stop, none
+    duty_jump: float = 0.0
+    drift_until: float = 0.0    # V_ON held at VDD18 until here; 0, never
 
 
 def write_parameters(path, timing):
@@ -178,9 +187,14 @@ def write_parameters(path, timing):
             ("start_at", f"{timing.start_at * 1e6:.6f}u"),
             ("tstop", f"{timing.stop * 1e6:.6f}u"),
             ("il0", f"{timing.il0:.6f}"),
-            ("vcf0", f"{timing.vcf0:.6f}"))
+            ("vcf0", f"{timing.vcf0:.6f}"),
+            ("iload_start", "{iload}" if timing.iload_start is None
+             else f"{timing.iload_start:.6f}"),
+            ("step_at", f"{timing.step_at * 1e6:.6f}u"),
+            ("duty_jump", f"{timing.duty_jump:.6f}"),
+            ("drift_until", f"{timing.drift_until * 1e6:.6f}u"))
     path.write_text("* converter.param : run parameters written by the converter bench\n\n"
-                    + "".join(f".param {name:<10} = {value}\n" for name, value in rows))
+                    + "".join(f".param {name:<11} = {value}\n" for name, value in rows))
 
 
 def checkpoint(cycles):
@@ -245,12 +259,15 @@ class Session:
             if line.strip() == mark:
                 break
             output.append(line.strip())
+
+            # A deck error makes ngspice ask whether to run anyway, and it
+            # would take the next command as the answer and wait for ever.
+            if (any(word in line.lower() for word in self.FAILURES)
+                    and not line.startswith("ngspice")):
+                self.log.flush()
+                self.process.kill()
+                raise BenchError(f"{self.name}: ngspice failed ({line.strip()})")
         self.log.flush()
-        failed = [line for line in output
-                  if any(word in line.lower() for word in self.FAILURES)
-                  and not line.startswith("ngspice")]
-        if failed:
-            raise BenchError(f"{self.name}: ngspice failed ({'; '.join(failed[:3])})")
         return output
 
     def extend(self, until, stop):
@@ -536,9 +553,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m homing_edge.converter")
     parser.add_argument("--hold-only", action="store_true",
                         help="stop after the cycles under HOLD")
+    parser.add_argument("--drift-relock", action="store_true",
+                        help="release at 30 mA with V_ON at VDD18, then step the load")
     options = parser.parse_args(argv)
     started = time.time()
-    cond = conditions_from_environment()
+    cond = conditions_from_environment("drift_relock" if options.drift_relock else "converter_tt")
     cond.workdir.mkdir(parents=True, exist_ok=True)
     link_inputs(cond)
     build_selftest(cond.workdir)
@@ -546,6 +565,14 @@ def main(argv=None):
           f"{cond.temp} C", flush=True)
 
     settled, timing, cpu, simulated = trim(cond)
+
+    if options.drift_relock:
+        relock_time, relock_cpu = drift_relock(cond, settled, timing)
+        cpu += relock_cpu
+        simulated += relock_time
+        print(f"bench_time_s = {time.time() - started:.0f}")
+        print(f"ngspice_cpu_s_per_us = {cpu / (simulated * 1e6):.2f}")
+        return
 
     # Main run: HOLD, release, then until lock and its held cycles, or the cap.
     # START rises within the tester's window after a REF rise, and the next
@@ -576,20 +603,83 @@ def main(argv=None):
     print(f"ngspice_cpu_s_per_us = {cpu / (simulated * 1e6):.2f}")
 
 
-def run_to_lock(session, cond, wave, cycles, starts, stop):
-    """Extends the run after release until both edges are decided."""
+def run_to_lock(session, cond, wave, cycles, starts, stop, first=HOLD_CYCLES):
+    """Extends the run until both edges are decided, counting from cycle `first`."""
     for _ in range(LOCK_CAP + LOCK_RULE.hold_cycles + 1):
-        states = [edge_state(leads[HOLD_CYCLES:], starts[name])
+        states = [edge_state(leads[first:], starts[name])
                   for name, leads in (("rise", cycles.lead_on), ("fall", cycles.lead_off))]
         if all(state.decided for state in states):
             return wave, cycles, states
         after = max(state.earliest for state in states if not state.decided)
-        wave = session.extend(checkpoint(HOLD_CYCLES + after), stop)
+        wave = session.extend(checkpoint(first + after), stop)
         cycles = measure(wave, cond.vdd)
-        if cycles.count != HOLD_CYCLES + after:
-            raise BenchError(f"main: {cycles.count} complete cycles, "
-                             f"{HOLD_CYCLES + after} expected")
+        if cycles.count != first + after:
+            raise BenchError(f"main: {cycles.count} complete cycles, {first + after} expected")
     raise BenchError("main: the run length was not decided")
+
+
+# ----------------------------------------------------------------------------
+# Relock after a light-load spell
+# ----------------------------------------------------------------------------
+
+def drift_relock(cond, settled, timing):
+    """Release at light load with V_ON held at VDD18, then a step to full load.
+
+    The trim at the corner's load sets S1's delays and the full-load duty.
+    The run is released at DRIFT_LOAD, where the turn-on edge has no current
+    step at typical, with V_ON held at the upper rail as after a long drift.
+    The rail is let go DRIFT_FREE cycles before the load step, and the loop
+    must then relock from the step. Returns the simulated time and CPU.
+    """
+    light = settle(cond.vin, DRIFT_LOAD, cond.temp, cond.process)
+    first = HOLD_CYCLES + DRIFT_CYCLES
+    step_at = (first - 1) * PERIOD + 0.5 * (1 + light.duty) * PERIOD
+    last = first + LOCK_CAP + LOCK_RULE.hold_cycles
+    run = replace(timing, duty=light.duty, il0=light.i_valley, vcf0=light.v_cfly,
+                  start_at=(HOLD_CYCLES - 1) * PERIOD + START_DELAY,
+                  stop=checkpoint(last) + CHECK_MARGIN, iload_start=DRIFT_LOAD,
+                  step_at=step_at, duty_jump=timing.duty - light.duty,
+                  drift_until=(first - DRIFT_FREE) * PERIOD)
+    write_parameters(cond.workdir / "converter.param", run)
+    print(f"# relock: {DRIFT_LOAD * 1e3:.0f} mA from release, V_ON at VDD18 until cycle "
+          f"{DRIFT_CYCLES - DRIFT_FREE}, step to {cond.iload * 1e3:.0f} mA in cycle "
+          f"{DRIFT_CYCLES}, duty {light.duty:.4f} to {timing.duty:.4f}", flush=True)
+    session = Session(cond, "relock")
+    try:
+        wave = session.extend(checkpoint(first + 1), run.stop)
+        cycles = measure(wave, cond.vdd)
+        t = wave["time"]
+        before = np.interp(step_at - 0.1 * PERIOD, t, wave["v(von)"])
+        print(f"relock_von_before_step_v = {before:.4f}")
+        starts = {"rise": cycles.lead_on[first], "fall": cycles.lead_off[first]}
+        for name, value in starts.items():
+            print(f"relock_start_{name}_ns = {value * 1e9:.3f}")
+        wave, cycles, states = run_to_lock(session, cond, wave, cycles, starts, run.stop, first)
+    finally:
+        cpu = session.close()
+
+    rise, fall = states
+    locked = rise.lock.locked and fall.lock.locked
+    print(f"relock_locked = {int(locked)}")
+    for name, state in (("turn-on", rise), ("turn-off", fall)):
+        print(f"# {name} after the step: reversals at cycles {state.lock.reversal_cycles}, "
+              f"lock cycle {state.lock.cycle}, {'held' if state.lock.locked else 'not locked'}")
+    if locked:
+        cycles_to_lock = max(rise.lock.cycle, fall.lock.cycle)
+        print(f"relock_cycles = {cycles_to_lock}")
+        window = np.arange(first + cycles_to_lock - 1,
+                           min(first + cycles_to_lock + LOCK_RULE.hold_cycles, cycles.count))
+        for name, leads in (("relock_skew_rise_ns", cycles.lead_on),
+                            ("relock_skew_fall_ns", cycles.lead_off)):
+            print(f"{name} = {abs(edges.worst(leads[window])) * 1e9:.3f}")
+    table = np.column_stack([np.arange(cycles.count) - first + 1,
+                             cycles.lead_on * 1e9, cycles.lead_off * 1e9,
+                             cycles.charge * 1e9, cycles.valley, cycles.peak])
+    np.savetxt(cond.workdir / "relock_cycles.csv", table, delimiter=",", fmt="%.5g",
+               header="cycle_after_step,lead_on_ns,lead_off_ns,qcop_nc,valley_a,peak_a")
+    print(f"# relock: {session.simulated * 1e6:.2f} us simulated in {cpu:.0f} s of ngspice CPU",
+          flush=True)
+    return session.simulated, cpu
 
 
 def report(cond, wave, cycles, states):

@@ -1,11 +1,14 @@
 # ============================================================================
 # plots.py : plots of doc/ from converter bench runs
 # ============================================================================
-"""Writes doc/skew_per_cycle.png from a converter run's cycles.csv.
+"""Writes doc/skew_per_cycle.png from a converter run's cycles.csv, or
+doc/skew_corners.png from the converter runs of a sign-off.
 
     python3 -m homing_edge.plots [cycles.csv] [label]
+    python3 -m homing_edge.plots corners [spec/converter folder] [label]
 
-The default is the stand-alone typical run of `make converter`.
+The defaults are the stand-alone typical run of `make converter` and the
+last `signoff run signoff/homing_edge.toml`.
 """
 
 import sys
@@ -42,7 +45,43 @@ def skew_per_cycle(csv, label, out):
     figure.savefig(out, dpi=90)
 
 
+CORNER_RUNS = (("tt", "tt_iload_0.1"), ("ss_cold", "ss_cold_iload_0.1"),
+               ("ff_hot", "ff_hot_iload_0.1"))
+
+
+def skew_corners(folder, label, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True)
+    for (corner, run), marker in zip(CORNER_RUNS, "o^s"):
+        csv = folder / run / "cycles.csv"
+        if not csv.exists():
+            sys.exit(f"plots: {csv} is missing")
+        data = np.genfromtxt(csv, delimiter=",", names=True)[1:]
+        for axis, name in zip(axes, ("lead_on_ns", "lead_off_ns", "qcop_nc")):
+            axis.plot(data["cycle"], data[name], marker + "-", ms=3, label=corner)
+    for axis, text in zip(axes, ("turn-on lead (ns)", "turn-off lead (ns)", "C_OP charge (nC)")):
+        axis.axhline(0, color="0.6", lw=0.8)
+        axis.axvline(0.5, color="0.6", lw=0.8, ls="--")
+        axis.set_ylabel(text)
+    axes[2].axhline(2.5, color="C3", lw=0.8, ls=":")
+    axes[2].axhline(-2.5, color="C3", lw=0.8, ls=":")
+    axes[0].legend(loc="upper right", fontsize=8)
+    axes[0].set_title(label, fontsize=9)
+    axes[2].set_xlabel("cycle after release")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "corners":
+        folder = Path(sys.argv[2]) if len(sys.argv) > 2 else (
+            ROOT / "build" / "signoff" / "homing_edge" / "spec" / "converter")
+        label = sys.argv[3] if len(sys.argv) > 3 else "converter bench, signoff run, 100 mA"
+        skew_corners(folder, label, ROOT / "doc" / "skew_corners.png")
+        return
     csv = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "converter_tt" / "cycles.csv"
     label = sys.argv[2] if len(sys.argv) > 2 else "converter bench, schematic, tt, 3.7 V, 100 mA"
     if not csv.exists():

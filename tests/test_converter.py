@@ -106,7 +106,7 @@ def test_written_parameters_match_the_typical_file(tmp_path):
     written = parameter_names((tmp_path / "converter.param").read_text())
     typical = parameter_names((ROOT / "bench" / "converter.param").read_text())
     assert written == typical
-    assert ".param tstop      = 53.000000u" in (tmp_path / "converter.param").read_text()
+    assert ".param tstop       = 53.000000u" in (tmp_path / "converter.param").read_text()
 
 
 def test_bench_simulates_the_library_cells():
