@@ -646,14 +646,19 @@ def drift_relock(cond, settled, timing):
           f"{DRIFT_CYCLES}, duty {light.duty:.4f} to {timing.duty:.4f}", flush=True)
     session = Session(cond, "relock")
     try:
-        wave = session.extend(checkpoint(first + 1), run.stop)
+        # The inductor current takes a few cycles to leave discontinuous
+        # conduction, so each edge starts from its first current step.
+        wave = session.extend(checkpoint(first + DRIFT_FREE), run.stop)
         cycles = measure(wave, cond.vdd)
         t = wave["time"]
         before = np.interp(step_at - 0.1 * PERIOD, t, wave["v(von)"])
         print(f"relock_von_before_step_v = {before:.4f}")
-        starts = {"rise": cycles.lead_on[first], "fall": cycles.lead_off[first]}
-        for name, value in starts.items():
-            print(f"relock_start_{name}_ns = {value * 1e9:.3f}")
+        starts = {}
+        for name, leads in (("rise", cycles.lead_on), ("fall", cycles.lead_off)):
+            found = leads[first:first + DRIFT_FREE]
+            found = found[np.isfinite(found)]
+            starts[name] = found[0] if found.size else np.nan
+            print(f"relock_start_{name}_ns = {starts[name] * 1e9:.3f}")
         wave, cycles, states = run_to_lock(session, cond, wave, cycles, starts, run.stop, first)
     finally:
         cpu = session.close()
