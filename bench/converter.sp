@@ -113,7 +113,9 @@ RG3      G3D    G3     0.05
 * because a dac_bridge with several inputs gave unknown levels for ones.
 VRESETN  RESETNA 0     pwl(0 {vdd} 2n {vdd} 2.2n 0 200n 0 200.2n {vdd})
 VSTART   STARTA  0     pwl(0 0 {start_at} 0 {start_at + 1n} {vdd})
-.model   tolog   adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=10p fall_delay=10p
+* One threshold: between two thresholds an adc_bridge gives an unknown
+* level, and Verilog takes both 0 to x and x to 1 as rising edges.
+.model   tolog   adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p
 .model   toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.5n t_fall=0.5n
 AREF     [REF]       [ref_d]       tolog
 ARESETN  [RESETNA]   [resetn_d]    tolog

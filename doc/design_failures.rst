@@ -536,3 +536,13 @@ CHGTOL to 7e-14 in place of 1e-14. Every truncation test is then at least
 as tight as with TRTOL = 7 and the default CHGTOL, and the same 2 us took
 6690 points and 122 s. The bench's limit for one ngspice run was also
 raised from 3000 s to 9000 s.
+
+9.3 Self-test counted two cycles per REF edge
+---------------------------------------------
+The first typical converter run with the self-test inside locked at cycle
+12, while COUNT read 24 and PASS 1 (schematic, outside CI). Each REF rise
+had advanced the count twice: the bench's adc_bridge gave an unknown level
+while REF lay between its two thresholds (0.45 and 0.55 of VDD18), and
+Verilog takes both 0 to x and x to 1 as rising edges. The bridges now have
+one threshold at half of VDD18. The self-test's own bench drives clean
+edges, so it could not see this.

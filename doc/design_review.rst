@@ -94,8 +94,9 @@ The table lists each finding with the bench, row or test that exercises it.
      - medium
      - The self-test sits beside ``homing_edge``, drives HOLD and has its
        own tester pins.
-     - Row ``count_match`` and the self-test bench, both pending
-       (``selftest``).
+     - Row ``count_match`` (the self-test runs inside every converter run
+       through d_cosim and drives HOLD); selftest bench, rows
+       ``selftest_bench`` and ``selftest_reset``.
    * - 9
      - Ten converter runs of 8 minutes take 16 minutes of CI on 8 cores,
        and circuit faults on every-corner rows take 40 minutes.
@@ -116,7 +117,10 @@ The table lists each finding with the bench, row or test that exercises it.
      - PASS will require three reversals on both edges within 40 cycles
        at a load with hard edges; "held" serves the 30 mA bench figure
        only; the Icarus bench gets dead-VALID cases.
-     - Not built yet: ``selftest`` in pending.
+     - selftest bench: cases ``dead_valid_on``, ``dead_valid_off``,
+       ``dead_valid_both``, ``stuck_up_on``, ``stuck_down_off`` and
+       ``held_mid_run`` end with PASS low; planted fault
+       ``selftest_pass_two_reversals``.
    * - R2
      - V_ON drifts to a rail during a long light-load spell and the loop
        then relocks with its smallest step, or never.
