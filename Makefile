@@ -8,7 +8,7 @@ PYTHON        := $(VENV)/bin/python
 PIP           := $(VENV)/bin/pip --disable-pip-version-check --no-cache-dir
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv converter drift-relock test selftest flow tables layout layout-views signoff readme datasheet plots clean
+.PHONY: all venv converter drift-relock model test selftest flow tables layout layout-views signoff readme datasheet plots clean
 
 all: test
 
@@ -44,6 +44,10 @@ converter: venv
 # outside CI (about an hour of one core)
 drift-relock: venv
 	$(PYTHON) -m homing_edge.converter --drift-relock
+
+# Loop model on block runs against its own typical converter run (about 40 min)
+model: venv
+	$(PYTHON) -m homing_edge.model_bench
 
 # Unit tests of the measurements
 test: venv

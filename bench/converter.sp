@@ -152,7 +152,7 @@ XIP      VDD18 0 VIN_IP VP_IP PGND VP IREF REF HOLD S1SRC X1_IP PGND X3 DR4
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.save v(ref) v(vp) v(vn) v(s1s) v(x1) v(xip.e1) v(xip.e4) v(von) v(voff)
+.save v(ref) v(vp) v(vn) v(s1s) v(x1) v(x3) v(pgnd) v(xip.e1) v(xip.e4) v(von) v(voff)
 +     v(hold) v(pass) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 +     i(v.xps.vms1) i(v.xps.vms4) i(l.xps.l1) i(v.xps.vmcop)
 +     i(vmvdd) i(vmiref) i(vmvin) i(vmvp) i(vms1src) i(vmx1)

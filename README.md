@@ -65,6 +65,8 @@ On a fresh machine of this kind (SKY130 kit in `$PDK_ROOT`, ngspice, and the too
 | command | what it does |
 |---|---|
 | `make converter` | the converter bench at typical (3.7 V, 100 mA, 27 C): trims the start skews under HOLD, releases the loop, prints skew, lock and C_OP charge |
+| `make drift-relock` | the converter bench's relock run at typical: 12 cycles at 30 mA with V_ON held at VDD18 until 3 cycles before a step to 100 mA (about an hour) |
+| `make model` | the loop model on block runs at typical, against its own typical converter run (about 40 min) |
 | `make test` | the unit tests of the edge and charge measurements and of the model |
 | `make selftest` | the self-test's Icarus bench around a model of the loop's decisions, which prints failures and unknown outputs |
 | `make flow` | the stock OpenROAD flow on the self-test (sky130hd), timed by OpenSTA at the slow and fast corners with a 5 % derate |
@@ -72,7 +74,7 @@ On a fresh machine of this kind (SKY130 kit in `$PDK_ROOT`, ngspice, and the too
 | `make layout` | draws det1, det4 and the delay line into `build/gds/` with the gdstk script `layout/draw.py` |
 | `make layout-views` | the layout PNGs in `doc/`, with KLayout's Python (`$PYTHON_EXE`) |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
-| `make readme`, `make plots` | this file's results table and the plots in `doc/`, from the last runs |
+| `make readme`, `make datasheet`, `make plots` | this file's results table, the datasheet's results table and the plots in `doc/`, from the last runs |
 
 `.ci/run` installs what it uses, runs `make test` and `make layout`, then `signoff run` whole on each configuration in `signoff/`: the whole IP (`homing_edge.toml`) and the drawn blocks alone (`det1.toml`, `det4.toml`, `vcdl.toml`). It prints the time of each.
 
@@ -86,7 +88,7 @@ The project needs ngspice (45), Python 3, GNU Make, and `signoff`, the sign-off 
 |---|---|
 | `circuit/` | one subcircuit per block, and the analog top level `homing_edge.spice` |
 | `bench/` | ngspice decks and the bench-only power stage |
-| `homing_edge/` | Python package: edge and charge measurements, converter bench, operating point, sizing tables |
+| `homing_edge/` | Python package: edge and charge measurements, converter bench, operating point, loop model and its bench, sizing tables |
 | `rtl/` | self-test SystemVerilog |
 | `tb/` | Icarus testbench of the self-test and its loop model |
 | `flow/` | OpenROAD flow settings, constraints and timing script of the self-test |
