@@ -398,6 +398,46 @@ per cycle before release to within 0.23 nC once both edges lock.
 
 .. image:: skew_per_cycle.png
 
+Relock after a light-load spell
+-------------------------------
+
+``make drift-relock`` runs the converter bench at typical outside CI. The
+trim sets the start skews at 100 mA, then the loop is released at 30 mA,
+where the turn-on current has no step, with V_ON held at VDD18 through
+1 kohm for 9 cycles as after a long drift. Three cycles before the load
+steps to 100 mA the rail is let go, and a charge into the bench's duty
+integrator moves the duty from 0.539 to 0.694 at the step. The table below
+is from that run (schematic, every block, revision a321960, whose self-test
+input bridges still had two thresholds, which does not touch the loop).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - V_ON just before the step
+     - 1.651 V
+   * - Turn-on lead at its first current step after the step (cycle 3)
+     - -31.25 ns
+   * - Turn-off lead in the first cycle after the step
+     - -1.96 ns
+   * - Cycles from the step to lock (turn-on reversals at 28, 30, 32;
+       turn-off at 3, 4, 5)
+     - 32
+   * - Residual skew over the held cycles, turn-on / turn-off
+     - 0.53 ns / 0.89 ns
+   * - ngspice CPU, trim and relock run (57 us)
+     - 61 min
+
+V_ON starts its walk in the flat top of the delay curve, and the
+turn-on ladder had already halved to 4 units at 30 mA, where the voltage
+edges at turn-on still make qualified decisions, so the timeout never
+reset it. The model, started by hand from the transistors' state at the
+first current step (V_ON 1.558 V, -31.25 ns, 4 units, block-run parameters
+of the model bench's run at tt), locks at cycle 36 after the step against
+the transistors' 32. From 8 units it would lock at cycle 22.
+
 8 Self-test
 ===========
 

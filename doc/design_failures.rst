@@ -546,3 +546,13 @@ while REF lay between its two thresholds (0.45 and 0.55 of VDD18), and
 Verilog takes both 0 to x and x to 1 as rising edges. The bridges now have
 one threshold at half of VDD18. The self-test's own bench drives clean
 edges, so it could not see this.
+
+9.4 A deck error hung the converter bench
+-----------------------------------------
+Two converter runs started with a deck that named parameters their
+parameter file did not set sat idle for 10 minutes instead of failing
+(outside CI). ngspice, driven through its pipe, printed the undefined
+parameter and then asked whether to run anyway, took the bench's next
+command as the answer, and waited for another. The bench now checks every
+line as it arrives and stops at the first failure word, so such a run
+fails within seconds.

@@ -43,7 +43,9 @@ The table lists each finding with the bench, row or test that exercises it.
      - Step ladder of 8, 4, 2 and 1 unit capacitors, halved at each
        reversal.
      - Rows ``lock_cycles``, ``skew_rise``, ``skew_fall`` at every corner;
-       ``model_lock`` (model pending).
+       ``model_lock`` (model bench, which also prints the finest step at
+       the lock point; the turn-off step of 0.41 ns stands in pending as
+       ``unit_step``).
    * - 3
      - A detector tripping near zero drain-source voltage never trips,
        because the on-state drop reaches 0.18 V on S4 and 0.3 V on S1.
@@ -130,8 +132,10 @@ The table lists each finding with the bench, row or test that exercises it.
        an analog timer in ``pd`` that each qualified decision clears.
      - ``bench/pd.sp`` (timeout after 8 invalid writes, control voltage
        back within 3 mV of the reset level, at every corner and at seven
-       crossed corners, design failures 8.2 and 8.3); a converter run from
-       a drifted V_ON with a load step is pending (``drift_relock``).
+       crossed corners, design failures 8.2 and 8.3); ``make
+       drift-relock``, a converter run at typical outside CI: 12 cycles at
+       30 mA with V_ON held at VDD18, then a step to 100 mA, relocked 32
+       cycles after the step (datasheet, section 7).
    * - R3
      - The detectors time the drain voltage near zero, several ns after
        the current edge at turn-on and before it at turn-off, so aligned

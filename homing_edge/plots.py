@@ -1,14 +1,17 @@
 # ============================================================================
 # plots.py : plots of doc/ from converter bench runs
 # ============================================================================
-"""Writes doc/skew_per_cycle.png from a converter run's cycles.csv, or
-doc/skew_corners.png from the converter runs of a sign-off.
+"""Writes the plots of doc/ from bench runs.
 
     python3 -m homing_edge.plots [cycles.csv] [label]
     python3 -m homing_edge.plots corners [spec/converter folder] [label]
+    python3 -m homing_edge.plots model [spec/model/tt folder] [label]
 
-The defaults are the stand-alone typical run of `make converter` and the
-last `signoff run signoff/homing_edge.toml`.
+The first writes doc/skew_per_cycle.png from a converter run, by default the
+stand-alone typical run of `make converter`. The second writes
+doc/skew_corners.png from the converter runs of a sign-off, and the third
+doc/delay_curve.png and doc/model_startup.png from a model bench run, by
+default those of the last `signoff run signoff/homing_edge.toml`.
 """
 
 import sys
@@ -75,7 +78,59 @@ def skew_corners(folder, label, out):
     figure.savefig(out, dpi=90)
 
 
+def delay_curve(run_log, label, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    points = [[float(word) for word in line.split()[1:]]
+              for line in run_log.read_text().splitlines() if line.startswith("delay_point")]
+    if len(points) < 20:
+        sys.exit(f"plots: {run_log} holds {len(points)} delay points")
+    table = np.array(points)
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    axis.plot(table[:, 0], table[:, 1], "o-", ms=2, label="rising edge (V_ON)")
+    axis.plot(table[:, 0], table[:, 2], "s-", ms=2, label="falling edge (V_OFF)")
+    axis.set_xlabel("control voltage (V)")
+    axis.set_ylabel("command delay (ns)")
+    axis.legend(loc="upper left", fontsize=8)
+    axis.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def model_startup(csv, label, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    data = np.genfromtxt(csv, delimiter=",", names=True)
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for edge, marker in (("on", "o"), ("off", "s")):
+        axis.plot(data["cycle"], data[f"transistor_lead_{edge}_ns"], marker, ms=4, mfc="none",
+                  label=f"turn-{edge}, transistors")
+        axis.plot(data["cycle"], data[f"model_lead_{edge}_ns"], "-", lw=1.2,
+                  label=f"turn-{edge}, model")
+    axis.axhline(0, color="0.6", lw=0.8)
+    axis.set_xlabel("cycle after release")
+    axis.set_ylabel("S4 lead (ns)")
+    axis.legend(loc="upper right", fontsize=8)
+    axis.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "model":
+        folder = Path(sys.argv[2]) if len(sys.argv) > 2 else (
+            ROOT / "build" / "signoff" / "homing_edge" / "spec" / "model" / "tt")
+        label = sys.argv[3] if len(sys.argv) > 3 else "model bench, signoff run, tt"
+        for path in (folder / "model_vcdl" / "run.log", folder / "model_cycles.csv"):
+            if not path.exists():
+                sys.exit(f"plots: {path} is missing")
+        delay_curve(folder / "model_vcdl" / "run.log", label, ROOT / "doc" / "delay_curve.png")
+        model_startup(folder / "model_cycles.csv", label, ROOT / "doc" / "model_startup.png")
+        return
     if len(sys.argv) > 1 and sys.argv[1] == "corners":
         folder = Path(sys.argv[2]) if len(sys.argv) > 2 else (
             ROOT / "build" / "signoff" / "homing_edge" / "spec" / "converter")
