@@ -17,6 +17,8 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+from homing_edge.readme_table import rewrite_between
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "homing_edge.toml"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
@@ -107,12 +109,7 @@ def main():
         ROOT / "build" / "signoff" / "homing_edge" / "spec" / "values.csv")
     if not values_path.exists():
         raise SystemExit(f"datasheet_table: {values_path} is missing; run the sign-off first")
-    text = DATASHEET.read_text()
-    if START not in text or END not in text:
-        raise SystemExit("datasheet_table: doc/datasheet.rst has no results markers")
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    DATASHEET.write_text(head + render(spec_rows(), read_values(values_path)) + tail)
+    rewrite_between(DATASHEET, START, END, render(spec_rows(), read_values(values_path)))
 
 
 if __name__ == "__main__":

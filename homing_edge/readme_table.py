@@ -52,19 +52,23 @@ def render(rows, table_path):
     return "\n".join(out)
 
 
+def rewrite_between(path, start, end, section):
+    """Replaces the text from marker start through marker end of path with section."""
+    text = path.read_text()
+    if start not in text or end not in text:
+        raise SystemExit(f"{path.name} has no results markers")
+    head, rest = text.split(start, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + section + tail)
+
+
 def main():
     table_path = Path(sys.argv[1]) if len(sys.argv) > 1 else (
         ROOT / "build" / "signoff" / "homing_edge" / "spec" / "table.md")
     if not table_path.exists():
         raise SystemExit(f"readme_table: {table_path} is missing; run the sign-off first")
     table_path = table_path.resolve()
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if START not in text or END not in text:
-        raise SystemExit("readme_table: README.md has no results markers")
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + render(read_table(table_path), table_path) + tail)
+    rewrite_between(ROOT / "README.md", START, END, render(read_table(table_path), table_path))
 
 
 if __name__ == "__main__":
