@@ -276,8 +276,15 @@ that covers it. Figures are from the schematic unless a row says otherwise.
        30 minutes.
      - medium
      - Aim of 10 minutes at the cap. Not met: one run took 35 min to
-       52 min of CPU in the CI run, most of it in pd, and the whole CI
-       61.6 min (design failure 7.11).
+       52 min of CPU in the first CI run with the drawn core, most of it in
+       pd, and the whole CI 61.6 min (design failure 7.11). With the
+       self-test inside every run through d_cosim, ngspice tightens its
+       truncation tolerance, which the deck's charge tolerance offsets
+       (design failure 9.2). In the CI run of the self-test and model a
+       run took 28 min to 36 min at 100 mA and 55 min at 30 mA, and the
+       whole CI 126 min, because the model bench started only after the
+       eight converter runs and the circuit faults ran after the spec
+       check.
      - Bench time printed by each converter run; CI time printed by
        ``.ci/run``; pending row ``converter_run_time``.
    * - C12

@@ -48,8 +48,7 @@ def skew_per_cycle(csv, label, out):
     figure.savefig(out, dpi=90)
 
 
-CORNER_RUNS = (("tt", "tt_iload_0.1"), ("ss_cold", "ss_cold_iload_0.1"),
-               ("ff_hot", "ff_hot_iload_0.1"))
+CORNER_RUNS = (("tt", "tt"), ("ss_cold", "ss_cold"), ("ff_hot", "ff_hot"))
 
 
 def skew_corners(folder, label, out):

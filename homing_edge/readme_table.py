@@ -31,10 +31,16 @@ def read_table(path):
     return rows
 
 
-def source(status):
+def source(row):
+    """Where a row's figure comes from, as signoff labels its netlist."""
+    status = row["Status"]
+    if row["Row"].startswith("model "):
+        return "model against the schematic"
     for word in ("extracted", "model", "schematic"):
         if word in status:
             return word
+    if status.startswith(("met", "missed")):
+        return "Icarus or OpenROAD"
     return "not measured"
 
 
@@ -47,7 +53,7 @@ def render(rows, table_path):
            "|---|---|---|---|---|---|---|"]
     for row in rows:
         out.append(f"| {row['Row']} | {row['Limit']} | {row['Worst']} | {row['Unit']} | "
-                   f"{row['Where']} | {source(row['Status'])}, signoff run | {row['Status']} |")
+                   f"{row['Where']} | {source(row)}, signoff run | {row['Status']} |")
     out += ["", END]
     return "\n".join(out)
 
