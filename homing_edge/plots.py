@@ -22,10 +22,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def skew_per_cycle(csv, label, out):
+def pyplot():
+    """matplotlib's pyplot without a display."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
+
+
+def skew_per_cycle(csv, label, out):
+    plt = pyplot()
 
     # the first cycle starts the IP from zero and is left out
     data = np.genfromtxt(csv, delimiter=",", names=True)[1:]
@@ -52,9 +58,7 @@ CORNER_RUNS = (("tt", "tt"), ("ss_cold", "ss_cold"), ("ff_hot", "ff_hot"))
 
 
 def skew_corners(folder, label, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True)
     for (corner, run), marker in zip(CORNER_RUNS, "o^s"):
@@ -78,9 +82,7 @@ def skew_corners(folder, label, out):
 
 
 def delay_curve(run_log, label, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     points = [[float(word) for word in line.split()[1:]]
               for line in run_log.read_text().splitlines() if line.startswith("delay_point")]
@@ -99,9 +101,7 @@ def delay_curve(run_log, label, out):
 
 
 def model_startup(csv, label, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     data = np.genfromtxt(csv, delimiter=",", names=True)
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
