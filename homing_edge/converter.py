@@ -64,8 +64,17 @@ DRIFT_FREE       = 3        # V_ON let go this many cycles before the step
 IQ_PINS = ("i(vmvdd)", "i(vmiref)", "i(vmvin)", "i(vmvp)", "i(vms1src)", "i(vmx1)")
 
 
+NGSPICE_FAILURES = ("error", "fatal", "timestep too small", "could not find", "singular matrix")
+
+
 class BenchError(Exception):
     pass
+
+
+def ngspice_failed(line):
+    """True for a line of ngspice's output that reports a failure, not a command."""
+    return (any(word in line.lower() for word in NGSPICE_FAILURES)
+            and not line.startswith("ngspice"))
 
 
 # ----------------------------------------------------------------------------
@@ -209,8 +218,6 @@ def checkpoint(cycles):
 class Session:
     """One run of the deck, extended in steps through ngspice's pipe mode."""
 
-    FAILURES = ("error", "fatal", "timestep too small", "could not find", "singular matrix")
-
     def __init__(self, cond, name):
         self.name = name
         self.raw = cond.workdir / f"{name}.raw"
@@ -262,8 +269,7 @@ class Session:
 
             # A deck error makes ngspice ask whether to run anyway, and it
             # would take the next command as the answer and wait for ever.
-            if (any(word in line.lower() for word in self.FAILURES)
-                    and not line.startswith("ngspice")):
+            if ngspice_failed(line):
                 self.log.flush()
                 self.process.kill()
                 raise BenchError(f"{self.name}: ngspice failed ({line.strip()})")
@@ -666,14 +672,11 @@ def drift_relock(cond, settled, timing):
     rise, fall = states
     locked = rise.lock.locked and fall.lock.locked
     print(f"relock_locked = {int(locked)}")
-    for name, state in (("turn-on", rise), ("turn-off", fall)):
-        print(f"# {name} after the step: reversals at cycles {state.lock.reversal_cycles}, "
-              f"lock cycle {state.lock.cycle}, {'held' if state.lock.locked else 'not locked'}")
+    describe_locks(states, " after the step")
     if locked:
         cycles_to_lock = max(rise.lock.cycle, fall.lock.cycle)
         print(f"relock_cycles = {cycles_to_lock}")
-        window = np.arange(first + cycles_to_lock - 1,
-                           min(first + cycles_to_lock + LOCK_RULE.hold_cycles, cycles.count))
+        window = held_window(first, cycles_to_lock, cycles.count)
         for name, leads in (("relock_skew_rise_ns", cycles.lead_on),
                             ("relock_skew_fall_ns", cycles.lead_off)):
             print(f"{name} = {abs(edges.worst(leads[window])) * 1e9:.3f}")
@@ -687,22 +690,32 @@ def drift_relock(cond, settled, timing):
     return session.simulated, cpu
 
 
+def describe_locks(states, when=""):
+    """Prints each edge's reversals and lock cycle, and whether it held."""
+    for name, state in zip(("turn-on", "turn-off"), states):
+        lock = state.lock
+        print(f"# {name}{when}: reversals at cycles {lock.reversal_cycles}, "
+              f"lock cycle {lock.cycle}, {'held' if lock.locked else 'not locked'}")
+
+
+def held_window(first, lock_cycle, count):
+    """Indices of the lock cycle and its held cycles; cycle 1 is index first."""
+    start = first + lock_cycle - 1
+    return np.arange(start, min(start + LOCK_RULE.hold_cycles + 1, count))
+
+
 def report(cond, wave, cycles, states):
     rise, fall = states
     locked = rise.lock.locked and fall.lock.locked
     print(f"locked = {int(locked)}")
-    for name, state in (("turn-on", rise), ("turn-off", fall)):
-        lock = state.lock
-        print(f"# {name}: reversals at cycles {lock.reversal_cycles}, lock cycle {lock.cycle}, "
-              f"{'held' if lock.locked else 'not locked'}")
+    describe_locks(states)
 
     # Skew and charge count only over held cycles; an unlocked run shows its
     # last cycles as comments, so that no row takes them.
     if locked:
         cycles_to_lock = max(rise.lock.cycle, fall.lock.cycle)
         print(f"lock_cycles = {cycles_to_lock}")
-        first = HOLD_CYCLES + cycles_to_lock - 1
-        window = np.arange(first, min(first + LOCK_RULE.hold_cycles + 1, cycles.count))
+        window = held_window(HOLD_CYCLES, cycles_to_lock, cycles.count)
     else:
         window = np.arange(cycles.count - min(10, cycles.count - HOLD_CYCLES), cycles.count)
 

@@ -44,8 +44,6 @@ SLOPE_SPAN      = 20e-12    # either side of a trip crossing, a few time steps
 NEGATIVE_NOISE  = 0.05      # largest share of negative contributions in a total
 LOCK_RULE       = edges.LockRule()
 
-FAILURES = ("error", "fatal", "timestep too small", "could not find", "singular matrix")
-
 
 class BenchError(Exception):
     pass
@@ -71,8 +69,7 @@ def run_deck(cond, name, marker):
     (workdir / "run.log").write_text(output)
 
     lines = [line.strip() for line in output.splitlines()]
-    failed = [line for line in lines
-              if any(word in line.lower() for word in FAILURES) and not line.startswith("ngspice")]
+    failed = [line for line in lines if converter.ngspice_failed(line)]
     if done.returncode != 0 or failed:
         raise BenchError(f"{name}: ngspice failed ({'; '.join(failed[:3]) or done.returncode})")
     if marker not in lines:
