@@ -534,7 +534,10 @@ The truncation test compares each charge's error with TRTOL times RELTOL
 times the larger of the charge and CHGTOL, so the converter deck now sets
 CHGTOL to 7e-14 in place of 1e-14. Every truncation test is then at least
 as tight as with TRTOL = 7 and the default CHGTOL, and the same 2 us took
-6690 points and 122 s. The bench's limit for one ngspice run was also
+6690 points and 122 s. Sources without breakpoints (behavioural sources for
+the saw and the REF and S1 windows) were tried first: the trim run without
+the self-test took more than four times its CPU before it was stopped, and
+with the self-test it stopped with "timestep too small" at a saw reset. The bench's limit for one ngspice run was also
 raised from 3000 s to 9000 s.
 
 9.3 Self-test counted two cycles per REF edge
@@ -556,3 +559,14 @@ parameter and then asked whether to run anyway, took the bench's next
 command as the answer, and waited for another. The bench now checks every
 line as it arrives and stops at the first failure word, so such a run
 fails within seconds.
+
+9.5 A small arbiter slip passes the pd bench (not mended)
+---------------------------------------------------------
+Side 4's pull-up of the arbiter's NOR left at minimum width instead of three
+times it moved the decision offset from -0.05 ns to +0.05 ns in the pd bench
+at tt (patched copy, outside CI), so rows ``pd_offset_on`` and
+``pd_offset_off`` still pass. The bench sweeps the lead in 0.1 ns steps, so
+it reports the offset only to half a step and cannot see a slip that moves
+it by less than one. The model bench's arbiter deck sweeps in 0.03 ns steps
+and reads -0.015 ns at both edges. A finer sweep of the pd bench, or a row
+on the model bench's offset, would catch such a slip; neither is built.
