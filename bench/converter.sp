@@ -103,6 +103,17 @@ RG2      G2D    G2     0.2
 BS3      G3D    0      v = 'v(vp) * (1 - 0.125 * (1 + tanh((v(saw) - s3_on - v(dutyi)) * 2e3)) * (1 + tanh((s3_off - v(saw)) * 2e3)) * (1 + tanh((i(v.xps.vml) - 5m) / 1.5m)))'
 RG3      G3D    G3     0.05
 
+* Ring damper
+* In discontinuous conduction the inductor rings with the switches'
+* capacitance at about 15 MHz once S3 opens, which held the simulator's step
+* small for the rest of each cycle at 30 mA. Like a converter's anti-ringing
+* switch, 470 ohm across the inductor damps it from then until the cycle
+* ends. It is open whenever the inductor carries more than 5 mA.
+BDAMP    DAMPC  0      v = '0.25 * (1 + tanh((v(saw) - s3_on - v(dutyi)) * 2e3)) * (1 - tanh((i(v.xps.vml) - 5m) / 1.5m))'
+SDAMP    X1     XDAMP  DAMPC  0      swdamp
+RDAMP    XDAMP  X3     470
+.model   swdamp   sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
 * ----------------------------------------------------------------------------
 * Self-test
 * ----------------------------------------------------------------------------
@@ -158,16 +169,15 @@ XIP      VDD18 0 VIN_IP VP_IP PGND VP IREF REF HOLD S1SRC X1_IP PGND X3 DR4
 +     i(vmvdd) i(vmiref) i(vmvin) i(vmvp) i(vms1src) i(vmx1)
 * reltol = 1e-4 keeps S4's edges within 0.02 ns of a 0.25 ns maximum step
 * at a 1 ns maximum step. The default reltol moved them by up to 0.5 ns.
-* The self-test's event-driven instances make ngspice set trtol to 1 in
-* place of 7; chgtol = 7e-14 gives back most of the steps on small charges
-* while every truncation test stays as tight as trtol = 7 with the default
-* chgtol.
-.options method=gear maxord=2 reltol=1e-4 chgtol=7e-14
+.options method=gear maxord=2 reltol=1e-4
 .tran 0.5n {tstop} 0 1n uic
 
 * The bench script defines "stepped" and extends the run itself.
 .control
 set num_threads=1
+* ngspice sets trtol to 1 for a deck with event-driven instances, which
+* only adds steps here: the self-test reads logic levels once a cycle.
+set xtrtol=7
 set norefvalue
 set filetype=binary
 if $?stepped

@@ -119,7 +119,7 @@ set num_threads=1
 save v(X1T) v(X3T) v(D1T) v(D4T) v(VINT) v(VPT) v(xdet1.g) v(X1) v(S1S) v(X3) v(E1) v(E4) v(VDD18) i(VI1) i(VI4)
 +    v(REF) v(CMD4) v(xpd.req1b) v(xpd.req4b)
 +    i(VIND) i(VK1) i(VX1) i(VPD)
-tran 0.1n 1060n
+tran 0.1n 1060n 0 0.5n
 
 let vds1 = v(S1S) - v(X1)
 let vds4 = v(X3)

@@ -405,6 +405,44 @@ eight runs sharing 8 cores, one run took 35 min to 52 min of ngspice CPU
 (36 min at tt and 100 mA, 82 s per simulated microsecond), and the whole
 CI 61.6 min.
 
+The first CI run with the self-test inside the converter run and the model
+bench took 126 min. One converter run took 30 min to 38 min at 100 mA and
+37 min to 58 min at 30 mA, the model bench's own converter run 45 min after
+8 min of block runs, and each of the 30 mismatch samples about 4 min. Signoff
+starts the runs in the order of the specification's rows, so the model
+bench began only once the mismatch samples had freed their cores, and the
+planted faults' six pd runs came after that. Loading the devices'
+equations takes about 70 % of the CPU time (ngspice ``rusage``), so the
+cost follows the number of transistors times the Newton iterations, and pd
+holds 312 of the converter deck's 608 transistors. Four measures, each checked outside CI against the previous
+setting, cut the rest:
+
+- ``set xtrtol=7`` (9.2), 22 % fewer CPU seconds.
+- A ring damper in the bench's power stage at 30 mA (7.12), 22 % fewer.
+- The mismatch bench's maximum step of 0.5 ns in place of the 0.1 ns that
+  its time step of 0.1 ns implied. One sample took 64 s in place of 173 s,
+  and every skew moved by less than 0.013 ns (sample 1 at tt).
+- The model bench starts its converter run beside its block runs.
+
+A leaner decision logic is the measure left: pd's transistors outnumber
+the rest of the IP's.
+
+7.12 Ringing in discontinuous conduction
+----------------------------------------
+At 30 mA the inductor runs dry in each cycle, S3 opens, and the inductor
+rings with the switches' capacitance at about 15 MHz for the rest of the
+cycle. The detectors follow the ring, so the simulator's step stayed near
+0.15 ns over the last 180 ns of every cycle: 3790 accepted points per
+microsecond at 30 mA against 2860 at 100 mA (CI run, tt, main runs). The
+bench now closes 470 ohm across the inductor once S3 has opened in
+discontinuous conduction, until the cycle ends, as the anti-ringing switch
+of a converter in discontinuous conduction does. The first 3.1 us of the
+typical deck at 30 mA under HOLD took 10520 time points and 187 s in place
+of 13773 and 241 s, the turn-off leads moved by less than 0.004 ns and
+det1's turn-off trip error by 0.01 ns (det1, det4 and the delay line
+extracted, outside CI). At 100 mA the inductor current never falls to
+5 mA, so the damper stays open.
+
 8 Crossed corners
 =================
 
@@ -531,14 +569,25 @@ truncation tolerance TRTOL to 1 in place of 7 whenever the deck holds an
 event-driven instance. RELTOL = 7e-4 gave back 5608 points, but RELTOL also
 sets Newton's convergence, which stays at 1e-4 for edge timing (note 7.3).
 The truncation test compares each charge's error with TRTOL times RELTOL
-times the larger of the charge and CHGTOL, so the converter deck now sets
-CHGTOL to 7e-14 in place of 1e-14. Every truncation test is then at least
-as tight as with TRTOL = 7 and the default CHGTOL, and the same 2 us took
-6690 points and 122 s. Sources without breakpoints (behavioural sources for
-the saw and the REF and S1 windows) were tried first: the trim run without
-the self-test took more than four times its CPU before it was stopped, and
-with the self-test it stopped with "timestep too small" at a saw reset. The bench's limit for one ngspice run was also
-raised from 3000 s to 9000 s.
+times the larger of the charge and CHGTOL, so the converter deck set
+CHGTOL to 7e-14 in place of 1e-14, which kept every truncation test at
+least as tight as with TRTOL = 7 and the default CHGTOL. Sources without
+breakpoints (behavioural sources for the saw and the REF and S1 windows)
+were tried first: the trim run without the self-test took more than four
+times its CPU before it was stopped, and with the self-test it stopped with
+"timestep too small" at a saw reset. The bench's limit for one ngspice run
+was also raised from 3000 s to 9000 s.
+
+ngspice's control variable ``xtrtol`` sets the value that it forces in
+place of 1, and the converter deck now sets it to 7 with the default CHGTOL.
+On 2.1 us of the typical deck under HOLD (det1, det4 and the delay line
+extracted, outside CI), the second cycle's turn-on lead read 4.157 ns with
+TRTOL = 1 and CHGTOL = 7e-14 (9049 time points, 157 s), 4.156 ns with
+``xtrtol=7`` (7508, 122 s) and 4.098 ns at a 0.25 ns maximum step (12921,
+182 s). ``xtrtol=7`` with CHGTOL = 7e-14 took 95 s, but moved that lead by
+0.2 ns, and was not taken. Between the first two settings the turn-off
+lead and the four trip errors agreed within 0.01 ns, and both leads sat
+within 0.06 ns of the 0.25 ns step's.
 
 9.3 Self-test counted two cycles per REF edge
 ---------------------------------------------

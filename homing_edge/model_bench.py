@@ -15,7 +15,6 @@ starting a new one, which takes about 40 minutes.
 """
 
 import argparse
-import contextlib
 import csv
 import dataclasses
 import os
@@ -235,23 +234,37 @@ def converter_environment(cond, workdir):
             "SIGNOFF_TEMP": str(cond.temp)}
 
 
-def run_converter(cond):
-    """The converter bench in a subfolder, with the corner's environment."""
+def start_converter(cond):
+    """The converter bench in a subfolder, beside the block runs."""
     workdir = cond.workdir / "converter"
     workdir.mkdir(parents=True, exist_ok=True)
-    saved = dict(os.environ)
-    os.environ.update(converter_environment(cond, workdir))
-    started = time.monotonic()
+    env = dict(os.environ, **converter_environment(cond, workdir))
+    log = open(workdir / "converter.log", "w")
+    process = subprocess.Popen([sys.executable, "-m", "homing_edge.converter"], cwd=ROOT, env=env,
+                               stdout=log, stderr=subprocess.STDOUT, text=True)
+    return workdir, process, log, time.monotonic()
+
+
+def finish_converter(run):
+    workdir, process, log, started = run
     try:
-        with open(workdir / "converter.log", "w") as log, contextlib.redirect_stdout(log):
-            converter.main([])
-    except (converter.BenchError, edges.MeasureError, RawFileError) as error:
-        raise BenchError(f"converter: {error}") from None
+        returncode = process.wait(timeout=2 * converter.NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise BenchError("converter: the run did not end in time") from None
     finally:
-        os.environ.clear()
-        os.environ.update(saved)
+        log.close()
+    if returncode != 0:
+        lines = (workdir / "converter.log").read_text().strip().splitlines()
+        raise BenchError(f"converter: {lines[-1] if lines else f'exit {returncode}'}")
     print(f"# converter: {time.monotonic() - started:.0f} s", flush=True)
     return workdir
+
+
+def stop_converter(run):
+    if run is not None and run[1].poll() is None:
+        run[1].kill()
+        run[1].wait()
 
 
 def read_converter(workdir):
@@ -464,14 +477,17 @@ def main(argv=None):
     print(f"# model bench: {cond.corner}, {cond.vin} V, {cond.iload * 1e3:.0f} mA, {cond.temp} C",
           flush=True)
 
-    started = time.monotonic()
-    delays = delay_lines(cond)
-    steps = integrator_steps(cond)
-    offsets = arbiter_offsets(cond)
-    noise = detector_noise(cond)
-    print(f"block_runs_s = {time.monotonic() - started:.0f}", flush=True)
-
-    transistor = read_converter(options.converter_run or run_converter(cond))
+    run = None if options.converter_run else start_converter(cond)
+    try:
+        started = time.monotonic()
+        delays = delay_lines(cond)
+        steps = integrator_steps(cond)
+        offsets = arbiter_offsets(cond)
+        noise = detector_noise(cond)
+        print(f"block_runs_s = {time.monotonic() - started:.0f}", flush=True)
+        transistor = read_converter(options.converter_run or finish_converter(run))
+    finally:
+        stop_converter(run)
     loop = build_loop(cond, delays, steps, offsets,
                       jitter_estimates(noise, transistor, cond.vdd), transistor)
     report_parameters(loop, steps, noise)
