@@ -68,7 +68,7 @@ CVALID_ON  VALID_ON  0  5f
 CUP_OFF    UP_OFF    0  5f
 CVALID_OFF VALID_OFF 0  5f
 
-* The maximum step is the converter bench's, for the same edge accuracy.
+* The maximum step is half the converter bench's.
 .options method=gear maxord=2 reltol=1e-4
 .tran 1n 3650n 0 0.5n
 .save v(VDD18) v(UP_ON) v(VALID_ON) v(UP_OFF) v(VALID_OFF)

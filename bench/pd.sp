@@ -112,7 +112,7 @@ VSETFG vsetfg 0      PWL(0 0 3450n 0 3451n 1 3490n 1 3491n 0)
 SSETF  VOFF   vsetf  vsetfg 0      swset
 .model swset sw vt=0.5 vh=0.1 ron=1k roff=1e13
 
-* The maximum step is the converter bench's, for the same edge accuracy.
+* The maximum step is half the converter bench's.
 .options method=gear maxord=2
 .tran 1n 9650n 0 0.5n
 .save v(VDD18) v(REF) v(CMD4) v(E1) v(E4) v(HOLD) v(UP_ON) v(VALID_ON)

@@ -96,6 +96,31 @@ threshold. A weaker PMOS in det1 and stacked NMOS in det4 move it out.
 0.5 um wide diodes gave about 30 % ratio error from the narrow-width
 threshold shift. Every mirror device is now at least 2 um wide.
 
+3.9 Trip difference trimmed in ls_det (not kept)
+------------------------------------------------
+det1 trips later than det4 against its own switch's current, by 0.62 ns to
+0.84 ns at turn-off at 100 mA and by 0.01 ns (4.5 V) to 0.77 ns (2.7 V) at
+turn-on, against the plan's budget of 0.3 ns per edge (CI run of 4e82243,
+det1, det4 and the delay line extracted). Once locked, the loop aligns E1
+with E4, so the difference becomes the locked skew. E1 and E4 rise at
+their switch's turn-on and fall at its turn-off, so det4's path is the one
+to slow. An edge-selective trim was tried at the end of ls_det: a driver
+pair charges a 20 fF MIM capacitor through one high_po resistor at
+turn-off and discharges it through another at turn-on, with the lengths as
+parameters, 0.5 um in det1's path and 35 um and 15 um in det4's. The trim
+is an RC, so it is about 1.45 times its typical delay at ss_cold and 0.7
+times at ff_hot, and each length splits that spread about the difference.
+Under HOLD (converter bench, one signoff sim at each corner, outside CI)
+the differences became -0.26 ns to 0.24 ns at turn-on and -0.21 ns to
+0.25 ns at turn-off at 100 mA, and -0.01 ns and -0.12 ns at ss_cold and
+30 mA. In discontinuous conduction at 30 mA the turn-off difference stayed
+at 0.90 ns (tt, 3.7 V) and 1.79 ns (ff_hot, 4.5 V), because it depends on
+the load. The only released runs with the trim were at tt and were cut
+short: at 2.7 V the turn-off lead settled within -0.41 ns to 0.27 ns over
+the 8 cycles after lock, against -0.3 ns to -1.06 ns without the trim at
+3.7 V. The trim was not kept, because it moves det4's edges by up to 1.5 ns
+inside its window and no released run at ss_cold or ff_hot was made.
+
 4 Converter bench
 =================
 
@@ -272,6 +297,26 @@ body nodes, so the device count sets the cost of every Newton iteration of
 the converter run. In the converter deck under HOLD at typical, 2 us took
 112 s of CPU with pd and 26.7 s with its outputs fixed. The aim of half
 the first cut's count is not met; see 7.11.
+
+5.19 Smaller turn-off unit against the release step (not kept)
+--------------------------------------------------------------
+The turn-off integrator's unit side was set to 0.78 of the turn-on one
+(about 64 % of the unit capacitance), so that the turn-off single-transfer
+step would fall within 0.3 ns at its lock point. On block runs at each
+corner, the model gave 0.293 ns, 0.256 ns and 0.291 ns at tt, ss_cold and
+ff_hot, against 0.407 ns, 0.360 ns and 0.401 ns, and locked at cycles 15,
+16 and 15 instead of 10, 11 and 10. The bus, about 4.2 fF, does not scale
+with the units, so the 8-transfer step shrank by about a third while the
+single-transfer step shrank by about a quarter. In the pd bench the
+turn-off 8-transfer step after release fell from 76.0 mV to 51.3 mV at tt
+and from 71.2 mV to 49.1 mV at ss_cold, below the 50 mV that keeps the
+delay line's active range within one step of the reset level, and
+pd_function failed at ss_cold. The transistor converter at ss_cold
+(outside CI) locked at cycle 17 instead of 13, with the first turn-off
+reversal at cycle 13 and the turn-off lead alternating by 0.28 ns after
+lock instead of 0.36 ns. A side that keeps 50 mV at ss_cold (about 0.82)
+leaves the typical step above 0.3 ns, so the unit alone cannot meet both.
+The converter was not run at tt or ff_hot. The integrators stay alike.
 
 6 Delay line range after reset
 ==============================
