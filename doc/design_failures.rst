@@ -469,8 +469,17 @@ setting, cut the rest:
   and every skew moved by less than 0.013 ns (sample 1 at tt).
 - The model bench starts its converter run beside its block runs.
 
-A leaner decision logic is the measure left: pd's transistors outnumber
-the rest of the IP's.
+In the CI run of bd5c73c with these measures one converter run took
+34 min to 41 min (35 min at tt and 100 mA, 38 min at tt and 30 mA), the
+model bench 42 min from its start 42 min into the run, the planted
+faults 21 min, and the whole CI 108 min. The converter runs took 14 %
+(100 mA) to 35 % (30 mA) fewer time points than in the run before, but
+each point cost more CPU on the same machine, so the bench times at
+100 mA did not fall. A leaner decision logic is the measure left, but not
+one that meets the aim: with pd replaced by fixed outputs and HOLD by a
+source, 2.1 us of the typical deck under HOLD ran at 18 s of CPU per
+simulated microsecond beside three other runs (outside CI), which gives
+about 8 min for a typical run and 17 min for a capped one.
 
 7.12 Ringing in discontinuous conduction
 ----------------------------------------

@@ -284,7 +284,13 @@ that covers it. Figures are from the schematic unless a row says otherwise.
        run took 28 min to 36 min at 100 mA and 55 min at 30 mA, and the
        whole CI 126 min, because the model bench started only after the
        eight converter runs and the circuit faults ran after the spec
-       check.
+       check. With ngspice's xtrtol at 7, a ring damper at 30 mA, the
+       mismatch bench at a 0.5 ns step and the model bench's converter
+       run beside its block runs (design failure 7.11), the CI run of
+       bd5c73c took 34 min to 41 min per converter run and 108 min in
+       all. With pd replaced by fixed outputs the deck still needs about
+       8 min for a typical run and 17 min for a capped one, so the aim
+       stands out of reach with this device count.
      - Bench time printed by each converter run; CI time printed by
        ``.ci/run``; pending row ``converter_run_time``.
    * - C12
