@@ -119,7 +119,15 @@ the load. The only released runs with the trim were at tt and were cut
 short: at 2.7 V the turn-off lead settled within -0.41 ns to 0.27 ns over
 the 8 cycles after lock, against -0.3 ns to -1.06 ns without the trim at
 3.7 V. The trim was not kept, because it moves det4's edges by up to 1.5 ns
-inside its window and no released run at ss_cold or ff_hot was made.
+inside its window and no released run at ss_cold or ff_hot had been made
+before the CI run. Released runs with the trim at ss_cold and ff_hot made
+after it (converter bench, signoff sim, outside CI) all locked, at cycle
+11, with skews of 0.42 ns and 0.56 ns at ss_cold (1.08 ns and 1.40 ns in
+the CI run), 0.35 ns and 0.51 ns at ff_hot (0.29 ns and 1.37 ns), 0.46 ns
+and 0.56 ns at ff_hot and 2.7 V, and 0.23 ns and 0.55 ns at ss_cold and
+30 mA, with a C_OP charge of 0.70 nC at ss_cold (0.30 nC). The run at
+ff_hot and 30 mA had not ended. These runs are the evidence for taking
+the trim in, which needs a whole CI run.
 
 4 Converter bench
 =================

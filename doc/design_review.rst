@@ -150,7 +150,9 @@ The table lists each finding with the bench, row or test that exercises it.
        0.18 ns and 0.62 ns at
        3.7 V, and 0.64 ns and 0.83 ns at 2.7 V, against the plan's
        0.3 ns. With the arbiter of C1 the loop settles with S4 late by
-       about that difference.
+       about that difference. An edge trim in det4's level shifter met
+       0.3 ns at 100 mA under HOLD at every corner and was not kept
+       (design failure 3.9).
      - Converter bench figures ``trip_difference_on_ns`` and
        ``trip_difference_off_ns``; rows ``skew_rise``, ``skew_fall``,
        ``cop_charge``; pending row ``trip_difference``.
