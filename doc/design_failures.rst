@@ -115,8 +115,8 @@ the differences became -0.26 ns to 0.24 ns at turn-on and -0.21 ns to
 0.25 ns at turn-off at 100 mA, and -0.01 ns and -0.12 ns at ss_cold and
 30 mA. In discontinuous conduction at 30 mA the turn-off difference stayed
 at 0.90 ns (tt, 3.7 V) and 1.79 ns (ff_hot, 4.5 V), because it depends on
-the load. The only released runs with the trim were at tt and were cut
-short: at 2.7 V the turn-off lead settled within -0.41 ns to 0.27 ns over
+the load. Before the CI run, the only released runs with the trim were
+at tt and were cut short: at 2.7 V the turn-off lead settled within -0.41 ns to 0.27 ns over
 the 8 cycles after lock, against -0.3 ns to -1.06 ns without the trim at
 3.7 V. The trim was not kept, because it moves det4's edges by up to 1.5 ns
 inside its window and no released run at ss_cold or ff_hot had been made
@@ -320,7 +320,7 @@ turn-off 8-transfer step after release fell from 76.0 mV to 51.3 mV at tt
 and from 71.2 mV to 49.1 mV at ss_cold, below the 50 mV that keeps the
 delay line's active range within one step of the reset level, and
 pd_function failed at ss_cold. The transistor converter at ss_cold
-(outside CI) locked at cycle 17 instead of 13, with the first turn-off
+(outside CI) locked at cycle 17 instead of 13 (CI run of 4e82243), with the first turn-off
 reversal at cycle 13 and the turn-off lead alternating by 0.28 ns after
 lock instead of 0.36 ns. A side that keeps 50 mV at ss_cold (about 0.82)
 leaves the typical step above 0.3 ns, so the unit alone cannot meet both.
