@@ -75,7 +75,8 @@ XLS1  VDD18 0 D1 D1B E1 ls_det
 VK4   S4K  S4S 0
 VX4   X3K  X3  0
 XDET4 VPD 0 S4K X3K IB4 D4 D4B det4
-XLS4  VDD18 0 D4 D4B E4 ls_det
+XLS4  VDD18 0 D4 D4B E4 ls_det lfall=35 lrise=15
+* det4's edge trim, as in homing_edge
 
 * ----------------------------------------------------------------------------
 * Decision logic up to its arbiter

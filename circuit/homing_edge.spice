@@ -19,6 +19,13 @@ XDET1   VIN AGND S1SRC X1 IB1 D1 D1B                          det1
 XDET4   VP PGND S4SRC X3 IB4 D4 D4B                           det4
 XLS1    VDD18 AGND D1 D1B E1                                  ls_det
 XLS4    VDD18 AGND D4 D4B E4                                  ls_det
++       lfall=35 lrise=15
+* det1 trips later than det4 against its own switch's current, by about
+* 0.8 ns at turn-off at 100 mA, and at turn-on by 0.8 ns at 2.7 V falling
+* to zero at 4.5 V. XLS4's trim resistors (about 41 kohm and 18 kohm) delay
+* E4 to match. The trim is an RC, so it grows by about 1.45 times at
+* ss_cold and shrinks to about 0.7 times at ff_hot. Each length sets the
+* residual at those two corners equal and opposite.
 CWE1    E1   AGND 30f                                         $ wire, 150 um to pd
 CWE4    E4   AGND 30f                                         $ wire, 150 um to pd
 
