@@ -96,38 +96,94 @@ threshold. A weaker PMOS in det1 and stacked NMOS in det4 move it out.
 0.5 um wide diodes gave about 30 % ratio error from the narrow-width
 threshold shift. Every mirror device is now at least 2 um wide.
 
-3.9 Trip difference trimmed in ls_det (not kept)
-------------------------------------------------
+3.9 Trip difference trimmed in ls_det
+-------------------------------------
 det1 trips later than det4 against its own switch's current, by 0.62 ns to
 0.84 ns at turn-off at 100 mA and by 0.01 ns (4.5 V) to 0.77 ns (2.7 V) at
-turn-on, against the plan's budget of 0.3 ns per edge (CI run of 4e82243,
+turn-on, against the plan's budget of 0.3 ns per edge (CI run of bd5c73c,
 det1, det4 and the delay line extracted). Once locked, the loop aligns E1
 with E4, so the difference becomes the locked skew. E1 and E4 rise at
 their switch's turn-on and fall at its turn-off, so det4's path is the one
-to slow. An edge-selective trim was tried at the end of ls_det: a driver
-pair charges a 20 fF MIM capacitor through one high_po resistor at
-turn-off and discharges it through another at turn-on, with the lengths as
-parameters, 0.5 um in det1's path and 35 um and 15 um in det4's. The trim
-is an RC, so it is about 1.45 times its typical delay at ss_cold and 0.7
-times at ff_hot, and each length splits that spread about the difference.
-Under HOLD (converter bench, one signoff sim at each corner, outside CI)
-the differences became -0.26 ns to 0.24 ns at turn-on and -0.21 ns to
-0.25 ns at turn-off at 100 mA, and -0.01 ns and -0.12 ns at ss_cold and
-30 mA. In discontinuous conduction at 30 mA the turn-off difference stayed
-at 0.90 ns (tt, 3.7 V) and 1.79 ns (ff_hot, 4.5 V), because it depends on
-the load. Before the CI run, the only released runs with the trim were
-at tt and were cut short: at 2.7 V the turn-off lead settled within -0.41 ns to 0.27 ns over
-the 8 cycles after lock, against -0.3 ns to -1.06 ns without the trim at
-3.7 V. The trim was not kept, because it moves det4's edges by up to 1.5 ns
-inside its window and no released run at ss_cold or ff_hot had been made
-before the CI run. Released runs with the trim at ss_cold and ff_hot made
-after it (converter bench, signoff sim, outside CI) all locked, at cycle
-11, with skews of 0.42 ns and 0.56 ns at ss_cold (1.08 ns and 1.40 ns in
-the CI run), 0.35 ns and 0.51 ns at ff_hot (0.29 ns and 1.37 ns), 0.46 ns
-and 0.56 ns at ff_hot and 2.7 V, and 0.23 ns and 0.55 ns at ss_cold and
-30 mA, with a C_OP charge of 0.70 nC at ss_cold (0.30 nC). The run at
-ff_hot and 30 mA had not ended. These runs are the evidence for taking
-the trim in, which needs a whole CI run.
+to slow. An edge-selective trim sits at the end of ls_det: a driver pair
+charges a 20 fF MIM capacitor through one high_po resistor at turn-off and
+discharges it through another at turn-on, with the lengths as parameters,
+0.5 um in det1's path and 35 um and 15 um in det4's. The trim is an RC, so
+it is about 1.45 times its typical delay at ss_cold and 0.7 times at
+ff_hot, and each length splits that spread about the difference.
+
+In the CI run of 54e6175 (converter bench under HOLD, det1, det4 and the
+delay line extracted) the differences are -0.26 ns to 0.24 ns at turn-on
+and -0.21 ns to 0.25 ns at turn-off at 100 mA at every corner and input,
+and -0.01 ns and -0.12 ns at ss_cold and 30 mA. Every run locked, with
+skews of 0.35 ns to 0.45 ns at turn-on and 0.45 ns to 0.56 ns at turn-off
+at the three corners' own inputs, against up to 1.08 ns and 1.40 ns
+without the trim (CI run of bd5c73c). In discontinuous conduction at
+30 mA the turn-off difference stays at 0.90 ns (tt, 3.7 V) and 1.79 ns
+(ff_hot, 4.5 V), because it depends on the load (3.10), and the locked
+turn-off skew there is 1.47 ns and 2.14 ns.
+
+3.10 Turn-off trip difference at light load (not kept)
+------------------------------------------------------
+With the trim of 3.9, the turn-off trip difference still grew from 100 mA
+to 30 mA, by 1.14 ns at tt (3.7 V) and 1.66 ns at ff_hot (4.5 V), but by
+only 0.30 ns at 2.7 V at tt and at ss_cold (converter bench under HOLD,
+det1 and the delay line extracted, det4 schematic, signoff sim outside
+CI). The waveforms of these runs show two causes.
+
+The larger one is where the bench meters S1's current. VMS1 sits in S1's
+source, which also carries S1's gate charge. While the bench's driver lifts
+S1's gate, about 1 ns before the drain-source voltage moves, the source
+current dips by 0.125 A at 3.7 V and by 0.096 A at 2.7 V, in proportion to
+the gate swing, while the drain and inductor currents stay. Below about
+twice the dip the 50 % point of S1's turn-off step falls inside the dip,
+1.0 ns (tt) and 1.4 ns (ff_hot) ahead of det1's trip, where S1's
+drain-source voltage is still 0.05 V. No drain-source trip level of either
+detector can follow it, and the dip is gate charge, not inductor current,
+so it moves no charge into C_OP. S4's own dip is 0.026 A, because buf4
+slews a smaller gate more slowly.
+
+The smaller one is det1's own delay. X1 is slewed by the inductor current,
+4.5 V/ns at 30 mA against 7.9 V/ns at 100 mA in mid-swing at tt, while
+S4's swing is set by its gate drive and stays at 8.0 V/ns and 8.7 V/ns.
+det1's gain stage switches 0.65 V past its trip, so det1's delay grows by
+0.26 ns (tt), 0.35 ns (ff_hot) and 0.30 ns (ss_cold) at 30 mA, against
+0.04 ns or less for det4.
+
+A turn-off offset in det4 was tried on its schematic. Seventeen more trip
+segments, shorted by an nfet from N1 while S4 is off, lift SA from 2.31 V
+to 3.13 V while S4 conducts, and XLS4's lfall was shortened from 35 um to
+29.5 um against the 0.12 ns that the higher trip should add. E4 did not
+move later. Q follows X3 through XMB1 and XMB2 into the gain stage, which
+switches near 2.3 V, so the gain stage and not SA sets det4's turn-off
+trip. E4 came 0.25 ns earlier on det4's own bench and 0.14 ns to 0.17 ns
+earlier in the converter, which is the shorter lfall alone. A trip that
+did move would still shift det4 alike at both loads, because S4's swing
+rate does not depend on the load.
+
+The table below gives the turn-off difference under HOLD before and after
+the change (converter bench, signoff sim outside CI, det1 and the delay
+line extracted, det4 schematic).
+
+=========  ======  ========  ========
+corner     load    before    after
+=========  ======  ========  ========
+tt         100 mA  0.437 ns  0.576 ns
+tt         30 mA   1.572 ns  1.716 ns
+ff_hot     100 mA  0.786 ns  0.923 ns
+ff_hot     30 mA   2.443 ns  2.587 ns
+ss_cold    100 mA  0.326 ns  0.495 ns
+ss_cold    30 mA   0.629 ns  0.804 ns
+=========  ======  ========  ========
+
+The turn-on difference moved by 0.02 ns at most. det4's own bench still met
+its rows on the schematic (30 samples at tt). The change was not kept.
+
+With VMS1 and VMS4 moved into the switches' drains in a copy of the bench,
+the circuit without the change read 0.256 ns and 0.542 ns at tt, 0.603 ns
+and 1.001 ns at ff_hot and 0.152 ns and 0.412 ns at ss_cold, at 100 mA and
+30 mA (same runs' conditions, det4 schematic). The growth left, 0.26 ns to
+0.40 ns, is det1's delay. Metering at the drains moves every converter
+figure, so it waits for a whole CI run.
 
 4 Converter bench
 =================
@@ -326,6 +382,35 @@ lock instead of 0.36 ns. A side that keeps 50 mV at ss_cold (about 0.82)
 leaves the typical step above 0.3 ns, so the unit alone cannot meet both.
 The converter was not run at tt or ff_hot. The integrators stay alike.
 
+5.20 Larger turn-off hold capacitor (tried, not yet taken in)
+-------------------------------------------------------------
+The turn-off integrator keeps the unit and the bus of the turn-on one and
+gets a hold capacitor 1.39 times larger (an instance parameter HOLD_SCALE
+on XINTOFF), with its reset source and diode 1.39 times wider, so that its
+1-, 2-, 4- and 8-transfer steps shrink by about the same factor and the
+reset level stays. With equal integrators the turn-off step of 0.407 ns at
+tt had to fall to 0.3 ns while the release step of 71.2 mV at ss_cold
+stayed above 50 mV, which allows a ratio of 1.36 to 1.42. The model bench
+measured both integrators on its own block runs. On block runs outside CI,
+with det4's level-shifter trim in place, the model gave a turn-off
+single-transfer step of 0.292 ns, 0.251 ns and 0.275 ns at tt, ss_cold and
+ff_hot, against 0.407 ns, 0.349 ns and 0.380 ns with equal integrators on
+the same converter runs, and the first turn-off reversal moved from cycle
+8 to cycle 11. The pd bench passed at all three corners with release
+steps of 56.4 mV, 52.5 mV and 59.5 mV, its wanted window for the
+turn-off unit steps divided by the same 1.39, and its supply current rose
+by about 1.2 uA. Transistor converter runs outside CI (signoff sim, det1,
+det4 and vcdl extracted) locked at cycle 16 at ss_cold (2.7 V, 100 mA, 11
+with equal integrators) and at cycle 12 at tt (3.7 V, 100 mA), with the
+first turn-off reversal at cycles 12 and 10, skews of 0.41 ns and 0.51 ns
+at ss_cold and 0.40 ns and 0.40 ns at tt, and the turn-off lead
+alternating by 0.26 ns and 0.28 ns after lock (0.35 ns at ss_cold before).
+On the tt run the model locked at cycle 13 against 12. The margins are
+small: 2.5 mV of release step at ss_cold, 12 ps of step at tt, and a first
+reversal at the plan's 12 cycles at ss_cold. The converter was not run at
+ff_hot or at 30 mA with it, and no whole CI run was made with it, so it is
+not in the product yet. Its diff is kept outside the project.
+
 6 Delay line range after reset
 ==============================
 
@@ -487,7 +572,12 @@ each point cost more CPU on the same machine, so the bench times at
 one that meets the aim: with pd replaced by fixed outputs and HOLD by a
 source, 2.1 us of the typical deck under HOLD ran at 18 s of CPU per
 simulated microsecond beside three other runs (outside CI), which gives
-about 8 min for a typical run and 17 min for a capped one.
+about 8 min for a typical run and 17 min for a capped one. The CI run
+of 54e6175 shared the machine throughout with other simulations at the
+lowest CPU priority, and its converter runs took
+64 min to 69 min, with 82 s to 90 s of ngspice CPU per simulated
+microsecond in the main run, the model bench's converter run 40 min,
+the planted faults 17 min and the whole CI 135 min.
 
 7.12 Ringing in discontinuous conduction
 ----------------------------------------
@@ -607,6 +697,51 @@ nominal run at each crossing, found 8.4 and 8.6; with 8.4 mended the
 detectors tripped and pd took both edges at all seven crossings, with a
 nominal turn-off skew of 0.25 ns to 2.04 ns. The converter was not run at
 the crossings.
+
+8.8 Windows on gate-oxide ramps (tried, not yet taken in)
+---------------------------------------------------------
+The capacitor corner sets most of the spread of 8.5. In a deck that holds
+pd's windows alone (schematic, outside CI), det1's turn-on window moved
+from 38.9 ns at typical to 33.1 ns and 45.3 ns at the low and high
+capacitor corners, to 36.9 ns and 40.8 ns at 1.71 V and 1.89 V, and to
+37.2 ns at 85 C, while fast transistors moved it by less than 1.5 %. The
+4.6 um MIM square varies by about 17 % each way, because its perimeter
+term varies more than its area term. The inverter's trip moves with
+temperature, which shortens the falling ramp of one edge and lengthens
+the rising ramp of the other.
+
+In the attempt each reference edge starts its own ramp, precharged to
+VDD18 and discharged by a 1 uA unit to an inverter's trip, and the ramp
+capacitors are nfet gates (2.42 um square for win1, 1.95 um for win4),
+which stay in inversion down to the trip and follow the oxide corner of
+about 4 %. A window is the NOR of its two trips. One unit shared by both
+ramps put 2 ns between the edges, so each ramp has its own. pd grows from
+312 to 320 transistors and from six to four MIM capacitors. The pd bench
+(signoff sim, schematic, outside CI) gave no failures and offsets of
+-0.05 ns at both edges at tt and at the 16 crossings of ff and ss, 0 C and
+85 C, 1.71 V and 1.89 V, and low and high passives. win1 spans 35.2 ns
+(ss, 85 C, 1.71 V) to 42.7 ns (ff, 0 C, 1.89 V) and win4 23.1 ns to
+28.2 ns, against 30.0 ns to 49.4 ns and 19.0 ns to 32.3 ns before. The
+passives now move a window by less than 0.15 ns. The supply lengthens the
+windows by 10 % to 13 % from 1.71 V to 1.89 V, and temperature shortens
+them by 5 % to 8 % from 0 C to 85 C. A switched-capacitor reference and a
+slow loop on REF's period were not tried: either makes the window a
+fraction of the period, which is 300 ns in the pd bench and 1 us in the
+converter. The converter, mismatch and model benches were not run with
+the attempt and no whole CI run was made with it, so it is not in the
+product yet.
+
+With this attempt, the larger turn-off hold capacitor of 5.20 and det4's
+trim together (converter bench, signoff sim outside CI, det1, det4 and
+vcdl extracted, run beside the CI run of 54e6175 at low CPU priority),
+every condition run locked: tt at 100 mA at cycle 16 with skews of
+0.39 ns and 0.40 ns and 0.30 nC into C_OP, tt at 30 mA at cycle 13 with a
+turn-off skew of 1.18 ns, ff_hot at 100 mA at cycle 15 with 0.32 ns and
+0.47 ns, ff_hot at 30 mA at cycle 14 with 2.24 ns, and ss_cold at 30 mA
+at cycle 14 with 0.23 ns and 0.40 ns. The pd bench passed at tt and the
+mismatch bench gave a skew sigma of 0.369 ns and 0.193 ns (30 samples at
+tt). The 2.7 V runs at tt and ff_hot, ss_cold at 100 mA and the model
+bench were not run with the three together.
 
 9 Build
 =======

@@ -141,21 +141,22 @@ The table lists each finding with the bench, row or test that exercises it.
        the current edge at turn-on and before it at turn-off, so aligned
        trips leave 1 ns to 2.6 ns of skew.
      - high
-     - Partly fixed. Each detector trips 3.85 V below its own switch's off
-       level (1.2 V for S1, 2.15 V for S4), so equal slopes give equal
-       lag. In the converter at typical under HOLD (extracted det1, det4
-       and vcdl), E1 (det1 through its level shifter) follows S1's 50 %
-       current point by 2.03 ns at turn-on and 1.39 ns at turn-off, and
-       E4 follows S4's by 1.85 ns and 0.77 ns, so the difference is
-       0.18 ns and 0.62 ns at
-       3.7 V, and 0.64 ns and 0.83 ns at 2.7 V, against the plan's
-       0.3 ns. With the arbiter of C1 the loop settles with S4 late by
-       about that difference. An edge trim in det4's level shifter met
-       0.3 ns at 100 mA under HOLD at every corner and was not kept
-       (design failure 3.9).
+     - Fixed at 100 mA. Each detector trips 3.85 V below its own switch's
+       off level (1.2 V for S1, 2.15 V for S4). Without a trim (CI run of
+       bd5c73c, extracted det1, det4 and vcdl, under HOLD) det1's path
+       lagged det4's by 0.01 ns to 0.77 ns at turn-on and 0.62 ns to
+       0.84 ns at turn-off, and the loop settled with S4 late by about
+       that difference. An RC edge trim at the end of det4's level shifter
+       (design failure 3.9) leaves -0.26 ns to 0.25 ns at both edges at
+       100 mA at every corner and input (CI run of 54e6175), with locked
+       skews of 0.35 ns to 0.56 ns. At 30 mA the turn-off difference is
+       still 0.90 ns (tt) and 1.79 ns (ff_hot), mostly from S1's gate
+       charge in the bench's source-metered current (design failure
+       3.10).
      - Converter bench figures ``trip_difference_on_ns`` and
        ``trip_difference_off_ns``; rows ``skew_rise``, ``skew_fall``,
-       ``cop_charge``; pending row ``trip_difference``.
+       ``cop_charge``; pending rows ``trip_difference`` and
+       ``s1_current_metering``.
    * - R4
      - The signed sum of every pin's current, grounds and sense returns
        included, cancels to minus the VPDRV current.
@@ -290,7 +291,9 @@ that covers it. Figures are from the schematic unless a row says otherwise.
        mismatch bench at a 0.5 ns step and the model bench's converter
        run beside its block runs (design failure 7.11), the CI run of
        bd5c73c took 34 min to 41 min per converter run and 108 min in
-       all. With pd replaced by fixed outputs the deck still needs about
+       all, and that of 54e6175, with other simulations at the lowest
+       CPU priority on the same machine, 64 min to 69 min and 135 min.
+       With pd replaced by fixed outputs the deck still needs about
        8 min for a typical run and 17 min for a capped one, so the aim
        stands out of reach with this device count.
      - Bench time printed by each converter run; CI time printed by
