@@ -586,7 +586,8 @@ mostly because the bench meters S1's current in its source, where S1's
 gate charge dips it ahead of the drain swing (design failures, 3.10). That
 part stands in ``signoff/pending`` (``trip_difference`` and
 ``s1_current_metering``). Both stretch rows (1 ns) are met at every
-corner.
+corner at 100 mA, where signoff judges them. At 30 mA the locked turn-off
+skew is 1.47 ns (tt) and 2.14 ns (ff_hot).
 
 One converter run took 64 min to 69 min in the same CI run (bench time,
 trim and main run, eight runs sharing 8 cores with other simulations at

@@ -115,7 +115,7 @@ In the CI run of 54e6175 (converter bench under HOLD, det1, det4 and the
 delay line extracted) the differences are -0.26 ns to 0.24 ns at turn-on
 and -0.21 ns to 0.25 ns at turn-off at 100 mA at every corner and input,
 and -0.01 ns and -0.12 ns at ss_cold and 30 mA. Every run locked, with
-skews of 0.35 ns to 0.45 ns at turn-on and 0.45 ns to 0.56 ns at turn-off
+skews of 0.35 ns to 0.42 ns at turn-on and 0.45 ns to 0.56 ns at turn-off
 at the three corners' own inputs, against up to 1.08 ns and 1.40 ns
 without the trim (CI run of bd5c73c). In discontinuous conduction at
 30 mA the turn-off difference stays at 0.90 ns (tt, 3.7 V) and 1.79 ns

@@ -149,7 +149,8 @@ The table lists each finding with the bench, row or test that exercises it.
        that difference. An RC edge trim at the end of det4's level shifter
        (design failure 3.9) leaves -0.26 ns to 0.25 ns at both edges at
        100 mA at every corner and input (CI run of 54e6175), with locked
-       skews of 0.35 ns to 0.56 ns. At 30 mA the turn-off difference is
+       skews of 0.35 ns to 0.56 ns at 100 mA at the corners' own
+       inputs. At 30 mA the turn-off difference is
        still 0.90 ns (tt) and 1.79 ns (ff_hot), mostly from S1's gate
        charge in the bench's source-metered current (design failure
        3.10).
