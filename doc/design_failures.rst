@@ -740,8 +740,19 @@ turn-off skew of 1.18 ns, ff_hot at 100 mA at cycle 15 with 0.32 ns and
 0.47 ns, ff_hot at 30 mA at cycle 14 with 2.24 ns, and ss_cold at 30 mA
 at cycle 14 with 0.23 ns and 0.40 ns. The pd bench passed at tt and the
 mismatch bench gave a skew sigma of 0.369 ns and 0.193 ns (30 samples at
-tt). The 2.7 V runs at tt and ff_hot, ss_cold at 100 mA and the model
-bench were not run with the three together.
+tt). At 2.7 V and 100 mA, run after the CI run, tt locked at cycle 14
+(0.49 ns and 0.39 ns, 0.50 nC), ss_cold at 14 (0.39 ns and 0.40 ns,
+0.56 nC) and ff_hot at 15 (0.50 ns and 0.51 ns, 0.40 nC). The pd bench
+passed at ss_cold and ff_hot, with a turn-off release step of 50.9 mV at
+ss_cold against its 50 mV floor (52.5 mV with the hold capacitor alone).
+The model bench at tt failed model_lock: its own converter run locked at
+cycle 16 and the model at 13 (18.8 % against 15 %), with an rms lead
+difference of 0.54 ns at turn-off (0.20 ns in the CI run of 54e6175), and
+the model's start from V_OFF at VDD18 took 41 cycles. With the hold
+capacitor alone the tt run had locked at cycle 12, so the windows change
+moves the transistors' lock at tt by about four cycles in a way that the
+model does not follow. That is to be found on pd's own bench before the
+three can be taken in together.
 
 9 Build
 =======
