@@ -151,6 +151,13 @@ was. Each reversal of an edge's decision halves its step, from 8 units to
 level and to 8 units, so a control voltage that drifted during a long
 light-load spell starts again from the minimum delay.
 
+S2 must conduct only inside S1's on-time, after S1's turn-on current edge.
+det1 senses S1's drain-source voltage, which S2 also collapses when it
+conducts, because S2 pulls X2 to PGND and C_FLY lifts X1. If S2 conducts
+first, the loop aligns S4's turn-on edge to S2's edge instead of S1's, and
+with S2 well ahead of S1 the turn-on skew can exceed the 2.5 ns limit. The
+converter bench's timing of S2 is given in section 6.
+
 Lock is the cycle of the third reversal on each edge. The converter bench
 counts it from the switch currents: the loop's decision in a cycle shows as
 the sign of the change of lead into the next cycle, and reversals count
@@ -162,12 +169,13 @@ by no more than 0.1 ns per cycle.
 =========================
 
 The conditions below hold for every figure unless its row says otherwise:
-VDD18 = 1.8 V, VIN = 3.7 V, a 100 mA load, 27 C and typical process (corner
-tt). The slow corner ss_cold is slow process, 1.71 V, 0 C, VIN = 2.7 V and
-high resistors and capacitors. The fast corner ff_hot is fast process,
-1.89 V, 85 C, VIN = 4.5 V and low resistors and capacitors. Min and max are
-taken over every corner and sample that was run, and the corner of each
-extreme is named beside it.
+VDD18 = 1.8 V, VIN = 3.7 V, a 100 mA load, 27 C, typical process (corner
+tt), and S1's gate drive and S2's timing as in the converter bench
+(section 6). The slow corner ss_cold is slow process, 1.71 V, 0 C,
+VIN = 2.7 V and high resistors and capacitors. The fast corner ff_hot is
+fast process, 1.89 V, 85 C, VIN = 4.5 V and low resistors and capacitors.
+Min and max are taken over every corner and sample that was run, and the
+corner of each extreme is named beside it.
 
 The terms below are used by every bench and by the model.
 
@@ -234,12 +242,17 @@ listed below.
        with the switches' capacitance does not hold the simulator's step
        small (design failures, 7.12). The duty and the presets come from a
        loss-inclusive operating point; a bench loop below 20 kHz holds
-       V_P - V_N at 10 V. One trim run of 3 cycles under HOLD sets S1's
-       rise and fall delays so that S4 leads by 4.0 ns and 8.0 ns, and
-       corrects the duty from the drift of the valley current. The main
-       run holds 3 cycles, which verify the start skews against 4.0 ns to
-       4.3 ns and 8.0 ns to 8.3 ns, releases, and runs until lock plus 10
-       held cycles, capped at 40 cycles to lock. The bench refuses to
+       V_P - V_N at 10 V. S1's gate is driven from an ideal 0 V to VIN
+       source through 0.05 ohm, behind a 1 ns RC (1 kohm, 1 pF) on its
+       command, which follows REF by the trimmed delays below. S2's gate
+       crosses half its swing 58 ns after REF rises and 30 ns before REF
+       falls, so S2 conducts only well after S1's turn-on current edge.
+       One trim run of 3 cycles under HOLD sets S1's rise and fall delays
+       so that S4 leads by 4.0 ns and 8.0 ns, and corrects the duty from
+       the drift of the valley current. The main run holds 3 cycles,
+       which verify the start skews against 4.0 ns to 4.3 ns and 8.0 ns to
+       8.3 ns, releases, and runs until lock plus 10 held cycles, capped at
+       40 cycles to lock. The bench refuses to
        report when the valley or peak at release is more than 5 % from
        its settled value or a start skew is outside its window. Skew is
        taken between the 50 % points of each switch's current step; the
@@ -586,8 +599,13 @@ mostly because the bench meters S1's current in its source, where S1's
 gate charge dips it ahead of the drain swing (design failures, 3.10). That
 part stands in ``signoff/pending`` (``trip_difference`` and
 ``s1_current_metering``). Both stretch rows (1 ns) are met at every
-corner at 100 mA, where signoff judges them. At 30 mA the locked turn-off
-skew is 1.47 ns (tt) and 2.14 ns (ff_hot).
+corner at 100 mA, where signoff judges them, with S1's gate driven as in
+the converter bench. det1 senses S1's drain-source voltage, whose swing
+leads S1's current edge by more when S1's gate moves more slowly, and
+det4's edge trim is set with the bench's drive, so a slower S1 gate drive
+shifts the residual skew. With S1 driven from a tapered buffer on VIN, the
+turn-off skew misses the 1 ns stretch at 2.7 V. At 30 mA the locked
+turn-off skew is 1.47 ns (tt) and 2.14 ns (ff_hot).
 
 One converter run took 64 min to 69 min in the same CI run (bench time,
 trim and main run, eight runs sharing 8 cores with other simulations at

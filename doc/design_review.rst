@@ -6,7 +6,8 @@ The plan's review, made before design work, found cases 1 to 10 by
 working concrete cases through the plan against the specification, and a
 second reading of the plan added cases R1 to R4. The review of the first
 cut, made on its netlists and waveforms with short runs of its own decks,
-found cases C1 to C12 (section 2). Each row below gives the
+found cases C1 to C12, and runs with other drives of S1 and S2, outside
+the project's benches, added C13 (section 2). Each row below gives the
 failing case, its severity, the fix and the test or run that covers it.
 Rows whose part is not built yet name the entry of ``signoff/pending`` that
 holds them open.
@@ -308,4 +309,10 @@ that covers it. Figures are from the schematic unless a row says otherwise.
        bench's own ``cell`` key, which signoff needs, is held equal to it
        by a test.
      - ``test_bench_simulates_the_library_cells``; ``make converter``.
-
+   * - C13
+     - The skew figures held only with the bench's S1 drive and late S2: a
+       slower S1 drive misses the 1 ns stretch, S2 conducting first can
+       miss 2.5 ns.
+     - medium
+     - Datasheet states both conditions.
+     - Datasheet only; no bench.
