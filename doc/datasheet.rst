@@ -252,9 +252,9 @@ listed below.
        the drift of the valley current. The main run holds 3 cycles,
        which verify the start skews against 4.0 ns to 4.3 ns and 8.0 ns to
        8.3 ns, releases, and runs until lock plus 10 held cycles, capped at
-       40 cycles to lock. The bench refuses to
-       report when the valley or peak at release is more than 5 % from
-       its settled value or a start skew is outside its window. Skew is
+       40 cycles to lock. The bench refuses to report when the valley or
+       peak at release is more than 5 % from its settled value or a start
+       skew is outside its window. Skew is
        taken between the 50 % points of each switch's current step; the
        charge per cycle is C_OP's current integrated from the middle of
        one discharging phase to the next. Under HOLD it prints each
@@ -600,11 +600,11 @@ gate charge dips it ahead of the drain swing (design failures, 3.10). That
 part stands in ``signoff/pending`` (``trip_difference`` and
 ``s1_current_metering``). Both stretch rows (1 ns) are met at every
 corner at 100 mA, where signoff judges them, with S1's gate driven as in
-the converter bench. det1 senses S1's drain-source voltage, whose swing
-leads S1's current edge by more when S1's gate moves more slowly, and
-det4's edge trim is set with the bench's drive, so a slower S1 gate drive
-shifts the residual skew. With S1 driven from a tapered buffer on VIN, the
-turn-off skew misses the 1 ns stretch at 2.7 V. At 30 mA the locked
+the converter bench. The swing of S1's drain-source voltage, which det1
+senses, leads S1's current edge by more when S1's gate moves more slowly,
+and det4's edge trim is set with the bench's drive, so a slower S1 gate
+drive shifts the residual skew. With S1 driven from a tapered buffer on
+VIN, the turn-off skew misses the 1 ns stretch at 2.7 V. At 30 mA the locked
 turn-off skew is 1.47 ns (tt) and 2.14 ns (ff_hot).
 
 One converter run took 64 min to 69 min in the same CI run (bench time,
