@@ -49,8 +49,8 @@ drift-relock: venv
 model: venv
 	$(PYTHON) -m homing_edge.model_bench
 
-# Unit tests of the measurements
-test: venv
+# Unit tests of the measurements, the model and the drawn implants
+test: $(VENV)/installed-layout
 	$(PYTHON) -m pytest -q tests
 
 # Self-test bench in Icarus

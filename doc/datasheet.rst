@@ -811,8 +811,10 @@ det1, det4 and one delay line (one design for both lines) are drawn by the
 gdstk script ``layout/draw.py`` (``make layout``); the GDS is built, never
 stored. Each configuration of its own (``signoff/det1.toml``,
 ``det4.toml``, ``vcdl.toml``) runs DRC, LVS and extraction, and its block
-bench on the extracted netlist. The figures below are from the CI run of revision
-54e6175.
+bench on the extracted netlist. The kit's KLayout deck has no rule that
+every diffusion and tap lies under nsdm or psdm; ``tests/test_layout.py``
+(``make test``) checks that of the three drawn cells. The figures below are
+from the CI run of revision 54e6175.
 
 .. list-table::
    :header-rows: 1

@@ -411,13 +411,22 @@ class Block:
             x0, x1 = min(a for a, _ in spans), max(b for _, b in spans)
             self.box("met2", x0, y - TRACK / 2, x1, y + TRACK / 2)
 
-        # implants of neighbours merged where their gap is under the spacing rule
+        # implants of neighbours merged where their gap is under the spacing rule:
+        # grown by half the gap, then shrunk back. gdstk gives a ring (the deep
+        # n-well's tap ring) as one polygon cut open by a slit of no width, and a
+        # negative offset widens that slit into a notch that bares the tap. So the
+        # shrink grows the complement inside a frame instead, where the slit closes.
         for layer, boxes in self.implants.items():
             if not boxes:
                 continue
             gap = {"hvntm": 0.7}.get(layer, 0.38)
             shapes = gdstk.boolean([gdstk.rectangle(box[:2], box[2:]) for box in boxes], [], "or")
-            shapes = gdstk.offset(gdstk.offset(shapes, gap / 2, join="miter"), -gap / 2, join="miter")
+            grown = gdstk.offset(shapes, gap / 2, join="miter")
+            x0, y0 = min(box[0] for box in boxes) - gap, min(box[1] for box in boxes) - gap
+            x1, y1 = max(box[2] for box in boxes) + gap, max(box[3] for box in boxes) + gap
+            frame = gdstk.rectangle((x0, y0), (x1, y1))
+            outside = gdstk.offset(gdstk.boolean(frame, grown, "not"), gap / 2, join="miter")
+            shapes = gdstk.boolean(frame, outside, "not")
             number, datatype = LAYERS[layer]
             for polygon in shapes:
                 polygon.layer, polygon.datatype = number, datatype

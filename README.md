@@ -67,7 +67,7 @@ On a fresh machine of this kind (SKY130 kit in `$PDK_ROOT`, ngspice, and the too
 | `make converter` | the converter bench at typical (3.7 V, 100 mA, 27 C): trims the start skews under HOLD, releases the loop, prints skew, lock and C_OP charge |
 | `make drift-relock` | the converter bench's relock run at typical: 12 cycles at 30 mA with V_ON held at VDD18 until 3 cycles before a step to 100 mA (about an hour) |
 | `make model` | the loop model on block runs at typical, against its own typical converter run (about 40 min) |
-| `make test` | the unit tests of the edge and charge measurements and of the model |
+| `make test` | the unit tests of the edge and charge measurements and of the model, and a test that every diffusion and tap of the drawn cells lies under nsdm or psdm, which the kit's KLayout deck does not check |
 | `make selftest` | the self-test's Icarus bench around a model of the loop's decisions, which prints failures and unknown outputs |
 | `make flow` | the stock OpenROAD flow on the self-test (sky130hd), timed by OpenSTA at the slow and fast corners with a 5 % derate |
 | `make tables` | rebuilds the sizing tables in `homing_edge/tables/` from ngspice sweeps |
